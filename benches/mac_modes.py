@@ -66,7 +66,7 @@ def main():
         t1 = [(START, 8e-9), (START + 2.6e-6, 4e-9)]
         t2 = [(START + 2.6e-6 + T2_DELAY, centre(1))]
         second = START + 2.6e-6
-        expect = {"out": 4e-9, "code": 1, "overflow": 1, "dropped_by": START + 2.3e-6}
+        expect = {"out": 4e-9, "code": 1, "overflow": 1, "dropped_by": START + 2.4e-6}
         stop = second + 1.5e-6
     elif case == 6:  # a repeated t1 is ignored and flagged
         t1 = [(START, 4e-9), (START + 40e-9, 8e-9)]
@@ -93,7 +93,7 @@ def main():
     macro.steps["clear"] = pulse_levels(clear)
     macro.steps["clk"] = clock_levels(stop)
     last = max(start for start, _ in t1 + t2)
-    waves = macro.run(stop, stop_when=("busy", last + 20e-9, -1))
+    waves = macro.run(stop, stop_when=("busy", -1, f"time > {last + 20e-9:.6g}"))
 
     half = waves["vdd"][0] / 2
     end = waves["time"][-1]

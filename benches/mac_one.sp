@@ -3,10 +3,11 @@ mac_one: one MAC of multiplicand_ns by code, ring calibrated first
 .include $ROOT/benches/iref_source.spice
 .include $ROOT/benches/host.spice
 
-.param multiplicand_ns=8 code=4 wait_ns=10
+.param multiplicand_ns=8 code=4 wait_ns=5
 .param calibrate=0 ring_first=1n ring_period=8n
 .param t1_start=300n
-.param t2_start={t1_start + (calibrate*10 + (1-calibrate)*wait_ns)*1n}
+* t2 rises wait_ns after t1 falls
+.param t2_start={t1_start + (calibrate*10 + (1-calibrate)*(multiplicand_ns + wait_ns))*1n}
 .param t2_width={calibrate*60n + (1-calibrate)*(ring_first + (code-0.5)*ring_period)}
 .param t1_level={vdd*(1-calibrate)}
 

@@ -28,31 +28,28 @@ def main():
     first, period = calibrate_ring(folder)
     multiplier = bin_centre(first, period, code)
 
-    # first op alone, to find when busy falls
-    alone = Macro(folder, "pair_first")
+    # The second op starts HOST_REACTION after busy falls, through the host timer.
+    pair = Macro(folder, "mac_pair")
     t1, t2 = op_pulses(FIRST_OP, multiplicand, multiplier)
-    alone.steps["t1"] = pulse_levels(t1)
-    alone.steps["t2"] = pulse_levels(t2)
-    alone.steps["clk"] = clock_levels(LONGEST)
-    waves = alone.run(LONGEST, stop_when=("busy", FIRST_OP + 20e-9, -1))
-    half = waves["vdd"][0] / 2
-    falls = crossings(waves["time"], waves["busy"], half, -1)
-    falls = falls[falls > FIRST_OP]
-    if not falls.size:
-        raise MeasureError("busy did not fall after the first op")
-    second_op = falls[0] + HOST_REACTION
-
-    # both ops
-    pair = Macro(folder, "pair_both")
-    t1b, t2b = op_pulses(second_op, multiplicand, multiplier)
-    pair.steps["t1"] = pulse_levels(t1 + t1b)
-    pair.steps["t2"] = pulse_levels(t2 + t2b)
-    pair.steps["clk"] = clock_levels(second_op + LONGEST)
-    waves = pair.run(second_op + LONGEST, stop_when=("busy", second_op + 20e-9, -1))
+    t1b, t2b = op_pulses(HOST_REACTION, multiplicand, multiplier)
+    pair.steps["t1"] = pulse_levels(t1)
+    pair.steps["t2"] = pulse_levels(t2)
+    pair.after_busy = {"t1": t1b, "t2": t2b}
+    pair.armed_after = FIRST_OP
+    pair.steps["clk"] = clock_levels(2 * LONGEST)
+    pair.saved = pair.saved + ["ramp"]
+    waves = pair.run(2 * LONGEST, stop_when=("busy", -1, f"v(ramp) > {(HOST_REACTION + 20e-9) * 1e8:.6g}"))
     time = waves["time"]
+    half = waves["vdd"][0] / 2
+    starts = crossings(time, waves["ramp"], 0.1 * HOST_REACTION * 1e9, 1)
+    if not starts.size:
+        raise MeasureError("busy did not fall after the first op")
+    second_op = starts[0]
 
     widths = [pulse_width(time, waves["t1"], half, after=start - 1e-9) for start in (FIRST_OP, second_op)]
     result = pulse_width(time, waves["out"], half, after=second_op)
+    if crossings(time, waves["busy"], half, -1)[-1] < second_op:
+        raise MeasureError("busy did not fall after the second op")
     error = relative_error(result, sum(widths), code)
 
     busy_rises = crossings(time, waves["busy"], half, 1)

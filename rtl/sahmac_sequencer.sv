@@ -6,7 +6,7 @@
 `timescale 1ns/1ps
 
 module sahmac_sequencer #(
-    parameter logic [6:0] WINDOW_CLOCKS   = 7'd100,  // 2 us for the second pulse
+    parameter logic [6:0] WINDOW_CLOCKS   = 7'd106,  // 2 us gap, the second pulse and its synchronizer
     parameter logic [6:0] WAKE_CLOCKS     = 7'd50,   // 1 us of bias settling after pd falls
     parameter logic [6:0] FLUSH_CLOCKS    = 7'd12,   // longer than the slowest accumulator
     parameter logic [2:0] MFLUSH_CLOCKS   = 3'd4,    // longer than the slowest multiplicand line

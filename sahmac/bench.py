@@ -67,6 +67,8 @@ class Macro:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.steps = {pin: [] for pin in PINS}
         self.steps["rst"] = [(20e-9, 1.0)]
+        self.after_busy = {}
+        self.armed_after = None
 
     def deck(self, stop, tmax, measure_supply=False, stop_when=None):
         lines = [f"{self.name}: SAHMAC at its pins"]
@@ -80,7 +82,13 @@ class Macro:
             "xiref vdd iref iref_source",
         ]
         for pin in PINS:
-            lines.append(f"v{pin} {pin}_s 0 {pwl(self.steps[pin], self.vdd)}")
+            if pin in self.after_busy:
+                lines.append(f"v{pin} {pin}_a 0 {pwl(self.steps[pin], self.vdd)}")
+                lines.append(f"b{pin} {pin}_s {pin}_a v = {self.reaction(self.after_busy[pin])}")
+            else:
+                lines.append(f"v{pin} {pin}_s 0 {pwl(self.steps[pin], self.vdd)}")
+        if self.after_busy:
+            lines += self.host_timer()
         lines += [
             "xdut vdd 0 iref pd rst_n clk t1 t2 clear out busy code2 code1 code0 overflow sahmac",
             "xhost vhost clk_s rst_s pd_s clear_s t1_s t2_s clk rst_n pd clear t1 t2 out busy"
@@ -91,10 +99,10 @@ class Macro:
             saved.append("i(vdd)")
         watch = []
         if stop_when:
-            # The run ends at the first crossing of the node after `after`, rising or falling.
-            node, after, direction = stop_when
+            # The run ends at the first crossing of the node while the condition holds.
+            node, direction, condition = stop_when
             resting = 0 if direction > 0 else self.vdd
-            lines.append(f"bwatch watch 0 v = time > {after:.6g} ? v({node}) : {resting}")
+            lines.append(f"bwatch watch 0 v = ({condition}) ? v({node}) : {resting}")
             compare = "gt" if direction > 0 else "lt"
             watch = [f"stop when v(watch) {compare} {self.vdd / 2:.6g}"]
         lines += [
@@ -108,6 +116,28 @@ class Macro:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+    def host_timer(self):
+        """A host that reacts to busy: `ramp` counts 0.1 V per ns from the first fall of busy
+        after `armed_after`, and keeps counting once started."""
+        half = self.vdd / 2
+        return [
+            f"barm 0 armed i = (time > {self.armed_after:.6g} && v(busy) > {half:.6g}) ? 1e-5 : 0",
+            "carm armed 0 1p",
+            f"bramp 0 ramp i = (((v(armed) > 0.5 && v(busy) < {half:.6g}) || v(ramp) > 0.01)"
+            " && v(ramp) < 500) ? 1e-4 : 0",
+            "cramp ramp 0 1p",
+        ]
+
+    def reaction(self, pulses):
+        """Source expression of pulses placed in ns after the host timer starts, with 200 ps edges."""
+        edge = EDGE * 1e9
+        terms = []
+        for start, width in pulses:
+            begin, end = start * 1e9, (start + width) * 1e9
+            for offset, sign in ((begin, "+"), (end, "-")):
+                terms.append(f"{sign} min(max((v(ramp)*10 - {offset - edge / 2:.6g})/{edge:.6g}, 0), 1)")
+        return f"{self.vdd:.6g}*(" + " ".join(terms) + ")"
 
     def run(self, stop, tmax=1e-9, measure_supply=False, stop_when=None):
         """Simulate and return the saved waveforms by node name."""
