@@ -7,10 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sahmac.bench import Macro, SimulationError, calibrate_ring, clock_levels, pulse_levels  # noqa: E402
+from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
 from sahmac.measure import MeasureError, bin_centre, crossings, pulses  # noqa: E402
 
-START = 300e-9
+START = 400e-9
 GAP = 1.3e-6          # second op, well after busy of the first has fallen at tt
 T2_DELAY = 10e-9
 TOLERANCE = 0.05
@@ -80,7 +80,7 @@ def main():
         stop = START + 2e-6
     elif case == 8:  # an op right after wake
         macro.steps["pd"] = [(0.0, 1.0), (200e-9, 0.0)]
-        second = 200e-9 + 1.6e-6
+        second = 200e-9 + 1.7e-6
         t1 = [(second, 4e-9)]
         t2 = [(second + T2_DELAY, centre(2))]
         expect = {"out": 8e-9, "code": 2, "overflow": 0, "busy_until": 200e-9 + 1e-6}
@@ -91,7 +91,7 @@ def main():
     macro.steps["t1"] = pulse_levels(t1)
     macro.steps["t2"] = pulse_levels(t2)
     macro.steps["clear"] = pulse_levels(clear)
-    macro.steps["clk"] = clock_levels(stop)
+    macro.clock_until = stop
     last = max(start for start, _ in t1 + t2)
     waves = macro.run(stop, stop_when=("busy", -1, f"time > {last + 20e-9:.6g}"))
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of mac_one: product error at the out pin against T1 x k at the t1 pin."""
+"""mac_one: one MAC at the pins, T2 at the centre of its code bin from a ring calibration run."""
 
 import os
 import sys
@@ -7,48 +7,57 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
 from sahmac.measure import (  # noqa: E402
-    MeasureError, bin_centre, crossings, pulse_width, read_wrdata, relative_error,
-    ring_calibration)
+    MeasureError, bin_centre, crossings, pulse_width, relative_error)
+
+T1_START = 400e-9
+LONGEST = 2e-6
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    multiplicand = float(os.environ["SIGNOFF_MULTIPLICAND_NS"]) * 1e-9
     code = int(float(os.environ["SIGNOFF_CODE"]))
+    wait = float(os.environ.get("SIGNOFF_WAIT_NS", "5")) * 1e-9
 
-    ring = read_wrdata(folder / "mac_one_ring.txt", ["t2", "ring", "vdd"])
-    half = ring["vdd"][0] / 2
-    t2_rise = crossings(ring["time"], ring["t2"], half, 1)[0]
-    first, period = ring_calibration(crossings(ring["time"], ring["ring"], half, 1), t2_rise)
+    first, period = calibrate_ring(folder)
+    multiplier = bin_centre(first, period, code)
 
-    waves = read_wrdata(folder / "mac_one.txt",
-                        ["t1", "t2", "out", "busy", "code2", "code1", "code0", "vdd"])
+    # t2 rises `wait` after t1 falls, and the run ends when Y starts its last flush
+    t2_start = T1_START + multiplicand + wait
+    macro = Macro(folder, "mac_one")
+    macro.steps["t1"] = pulse_levels([(T1_START, multiplicand)])
+    macro.steps["t2"] = pulse_levels([(t2_start, multiplier)])
+    stop = t2_start + LONGEST
+    macro.clock_until = stop
+    waves = macro.run(stop, tmax=5e-9, stop_when=("xdut.y_flush", 1, f"time > {t2_start:.6g}"))
+
     time = waves["time"]
     half = waves["vdd"][0] / 2
-    multiplicand = pulse_width(time, waves["t1"], half)
-    multiplier = pulse_width(time, waves["t2"], half)
-    result = pulse_width(time, waves["out"], half)
+    measured_t1 = pulse_width(time, waves["t1"], half)
+    measured_t2 = pulse_width(time, waves["t2"], half)
+    result = pulse_width(time, waves["out"], half, after=t2_start)
 
     # the code pins hold the count of this op once out has fallen
     after = crossings(time, waves["out"], half, -1)[-1]
     at = min(time.searchsorted(after), time.size - 1)
     read = sum(int(waves[f"code{bit}"][at] > half) << bit for bit in range(3))
 
-    error = relative_error(result, multiplicand, code)
+    error = relative_error(result, measured_t1, code)
     print(f"ring_first_ns = {first * 1e9:.4f}")
     print(f"ring_period_ns = {period * 1e9:.4f}")
-    print(f"t2_bin_offset_ns = {(multiplier - bin_centre(first, period, code)) * 1e9:.4f}")
-    print(f"t1_ns = {multiplicand * 1e9:.4f}")
+    print(f"t2_bin_offset_ns = {(measured_t2 - bin_centre(first, period, code)) * 1e9:.4f}")
+    print(f"t1_ns = {measured_t1 * 1e9:.4f}")
     print(f"out_ns = {result * 1e9:.4f}")
     print(f"code_read = {read}")
     print(f"signed_error_pct = {error * 100:.4f}")
     print(f"error_pct = {abs(error) * 100:.4f}")
-    return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (MeasureError, KeyError, ValueError) as error:
+        main()
+    except (MeasureError, SimulationError, KeyError, ValueError) as error:
         print(f"mac_one: {error}", file=sys.stderr)
         sys.exit(1)

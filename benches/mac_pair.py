@@ -7,11 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sahmac.bench import Macro, SimulationError, calibrate_ring, clock_levels, pulse_levels  # noqa: E402
+from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
 from sahmac.measure import MeasureError, bin_centre, crossings, pulse_width, relative_error  # noqa: E402
 
 PAIRS = {1: (2e-9, 1), 2: (12e-9, 4)}
-FIRST_OP = 300e-9
+FIRST_OP = 400e-9
 T2_DELAY = 10e-9
 HOST_REACTION = 5e-9
 LONGEST = 3e-6
@@ -36,7 +36,7 @@ def main():
     pair.steps["t2"] = pulse_levels(t2)
     pair.after_busy = {"t1": t1b, "t2": t2b}
     pair.armed_after = FIRST_OP
-    pair.steps["clk"] = clock_levels(2 * LONGEST)
+    pair.clock_until = 2 * LONGEST
     pair.saved = pair.saved + ["ramp"]
     waves = pair.run(2 * LONGEST, stop_when=("busy", -1, f"v(ramp) > {(HOST_REACTION + 20e-9) * 1e8:.6g}"))
     time = waves["time"]

@@ -9,10 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sahmac.bench import Macro, SimulationError, calibrate_ring, clock_levels, pulse_levels  # noqa: E402
+from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
 from sahmac.measure import MeasureError, bin_centre, crossings  # noqa: E402
 
-START = 300e-9
+START = 400e-9
 T2_DELAY = 20e-9
 MULTIPLICAND = 12e-9
 CODE = 4
@@ -29,7 +29,7 @@ def main():
     macro = Macro(folder, "mac_power")
     macro.steps["t1"] = pulse_levels([(START, MULTIPLICAND)])
     macro.steps["t2"] = pulse_levels([(START + T2_DELAY, bin_centre(first, period, CODE))])
-    macro.steps["clk"] = clock_levels(CLOCK_UNTIL, start=START - 100e-9)
+    macro.clock_until = CLOCK_UNTIL
     waves = macro.run(IDLE[1], tmax=2e-9, measure_supply=True)
 
     time = waves["time"]

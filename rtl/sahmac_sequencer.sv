@@ -8,9 +8,9 @@
 module sahmac_sequencer #(
     parameter logic [6:0] WINDOW_CLOCKS   = 7'd106,  // 2 us gap, the second pulse and its synchronizer
     parameter logic [6:0] WAKE_CLOCKS     = 7'd50,   // 1 us of bias settling after pd falls
-    parameter logic [6:0] FLUSH_CLOCKS    = 7'd12,   // longer than the slowest accumulator
+    parameter logic [6:0] FLUSH_CLOCKS    = 7'd16,   // longer than the slowest accumulator, 290 ns at ss_cold
     parameter logic [2:0] MFLUSH_CLOCKS   = 3'd4,    // longer than the slowest multiplicand line
-    parameter logic [6:0] WATCHDOG_CLOCKS = 7'd24    // twice the slowest phase plus the synchronizer
+    parameter logic [6:0] WATCHDOG_CLOCKS = 7'd40    // the slowest read, 290 ns, with margin and the synchronizer
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -126,8 +126,10 @@ module sahmac_sequencer #(
     // clock gate
     logic gate_enable, gate_latch, gclk, pd_seen;
 
+    // The gate is open while rst_n is low, so a reset that began before the first clock
+    // still reaches the registers.
     assign gate_enable = (state != IDLE && state != POWER_DOWN) || t1_flag || t2_flag
-                         || (pd != pd_seen) || flag_clear;
+                         || (pd != pd_seen) || flag_clear || !rst_n;
 
     always_latch
         if (!clk)

@@ -29,22 +29,22 @@ cout_wire out vss 2f    $ estimated wire load to the sequencer
 
 * starved inverter stage
 .subckt gated_ring_inv in out vddl vss vbn vbp
-xstarvep sp vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 as=1.39 ad=0.70 ps=10.18 pd=5.09
+xstarvep sp vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 as=1.39 ad=0.70 ps=10.18 pd=5.09    $ rise current near the fall's, period 5.8 ns at tt
 xswp out in sp vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xswn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=1.16 ps=16.58 pd=8.29
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=1.16 ps=16.58 pd=8.29    $ eight unit devices, about 4 uA
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1    $ linear part of the stage load
 .ends gated_ring_inv
 
 * starved NAND stage, en low holds out high
 .subckt gated_ring_nand en in out vddl vss vbn vbp
-xstarvep sp vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 as=1.39 ad=0.70 ps=10.18 pd=5.09
+xstarvep sp vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 as=1.39 ad=0.70 ps=10.18 pd=5.09    $ rise current near the fall's, period 5.8 ns at tt
 xswpe out en sp vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xswpi out in sp vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xswni out in mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xswne mid en sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=1.16 ps=16.58 pd=8.29
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=1.16 ps=16.58 pd=8.29    $ eight unit devices, about 4 uA
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1    $ linear part of the stage load
 .ends gated_ring_nand
 
 * plain inverter between starved stages

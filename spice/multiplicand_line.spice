@@ -1,50 +1,72 @@
-* Multiplicand line: 24 skewed gated delay cells on vddl, starved from vbn and vbp
+* multiplicand_line: 24 gated delay cells on vddl, starved from vbn and vbp
 
-.subckt multiplicand_cell a b c y en en_b vddl vss vbn vbp
-* pull-down branches
-Xna zn a dna vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsna dna vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4.0 as=2.784 ad=2.784 ps=19.78 pd=19.78
-Xnb zn b dnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsnb dnb vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4.0 as=0.928 ad=0.928 ps=6.98 pd=6.98
-Xnc zn c dnc vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsnc dnc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4.0 as=0.464 ad=0.464 ps=3.78 pd=3.78
-Xen y en zn vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.subckt multiplicand_cell a a_b y m en en_b vddl vss vbn vbp
+* pull-down
+xstarve_n na vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58    $ 4 uA at 0.5 uA per um
+xgate_n ua en na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ long, so it leaks little in hold
+xswitch_n s a ua vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum, the starver sets the current
 
-* pull-up branches
-Xpa zp a dpa vddl sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xspa dpa vbp vddl vddl sky130_fd_pr__pfet_01v8 w=19.2 l=4.0 as=5.568 ad=5.568 ps=38.98 pd=38.98
-Xpb zp b dpb vddl sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xspb dpb vbp vddl vddl sky130_fd_pr__pfet_01v8 w=6.4 l=4.0 as=1.856 ad=1.856 ps=13.38 pd=13.38
-Xpc zp c dpc vddl sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xspc dpc vbp vddl vddl sky130_fd_pr__pfet_01v8 w=3.2 l=4.0 as=0.928 ad=0.928 ps=6.98 pd=6.98
-Xep y en_b zp vddl sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* pull-up
+xstarve_p pa vbp vddl vddl sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58    $ 4 uA at 0.25 uA per um
+xgate_p va en_b pa vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ long for hold leakage, twice the nfet width
+xswitch_p s a va vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ twice the nfet for a similar drop
+
+* timing capacitor
+xcs s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ sets the delay against the jump from na and pa
+
+* starver drains back to the rails
+* Each drain is tied to its rail once the cell has switched (m) and while its switch is off (a_b),
+* so every transition starts from the same charge. A drain left to the starver alone settles
+* in nanoseconds and makes the delay depend on the band width.
+xfinish_n na m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum, only restores a drain
+xfinish_p pa m vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ twice the nfet
+xreset_n na a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum, only restores a drain
+xreset_p pa a_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ twice the nfet
+
+* output inverters
+xinv1_n m s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum load on s
+xinv1_p m s vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58    $ puts the threshold near mid-supply
+xinv2_n y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum, drives two switch gates
+xinv2_p y m vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ twice the nfet
 .ends multiplicand_cell
 
 .subckt multiplicand_line d en en_b q vddl vss vbn vbp
-Xc1 d d d x1 en en_b vddl vss vbn vbp multiplicand_cell
-Xc2 x1 x1 x1 x2 en en_b vddl vss vbn vbp multiplicand_cell
-Xc3 x2 d d x3 en en_b vddl vss vbn vbp multiplicand_cell
-Xc4 x3 x1 x1 x4 en en_b vddl vss vbn vbp multiplicand_cell
-Xc5 x4 x2 d x5 en en_b vddl vss vbn vbp multiplicand_cell
-Xc6 x5 x3 x1 x6 en en_b vddl vss vbn vbp multiplicand_cell
-Xc7 x6 x4 x2 x7 en en_b vddl vss vbn vbp multiplicand_cell
-Xc8 x7 x5 x3 x8 en en_b vddl vss vbn vbp multiplicand_cell
-Xc9 x8 x6 x4 x9 en en_b vddl vss vbn vbp multiplicand_cell
-Xc10 x9 x7 x5 x10 en en_b vddl vss vbn vbp multiplicand_cell
-Xc11 x10 x8 x6 x11 en en_b vddl vss vbn vbp multiplicand_cell
-Xc12 x11 x9 x7 x12 en en_b vddl vss vbn vbp multiplicand_cell
-Xc13 x12 x10 x8 x13 en en_b vddl vss vbn vbp multiplicand_cell
-Xc14 x13 x11 x9 x14 en en_b vddl vss vbn vbp multiplicand_cell
-Xc15 x14 x12 x10 x15 en en_b vddl vss vbn vbp multiplicand_cell
-Xc16 x15 x13 x11 x16 en en_b vddl vss vbn vbp multiplicand_cell
-Xc17 x16 x14 x12 x17 en en_b vddl vss vbn vbp multiplicand_cell
-Xc18 x17 x15 x13 x18 en en_b vddl vss vbn vbp multiplicand_cell
-Xc19 x18 x16 x14 x19 en en_b vddl vss vbn vbp multiplicand_cell
-Xc20 x19 x17 x15 x20 en en_b vddl vss vbn vbp multiplicand_cell
-Xc21 x20 x18 x16 x21 en en_b vddl vss vbn vbp multiplicand_cell
-Xc22 x21 x19 x17 x22 en en_b vddl vss vbn vbp multiplicand_cell
-Xc23 x22 x20 x18 x23 en en_b vddl vss vbn vbp multiplicand_cell
-Xc24 x23 x21 x19 q en en_b vddl vss vbn vbp multiplicand_cell
-Cen en vss 20f  ; wire estimate
-Cen_b en_b vss 20f  ; wire estimate
+* input complement for the first cell
+xd_inv_n d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42    $ minimum, drives two reset gates
+xd_inv_p d_b d vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    $ twice the nfet
+
+* cells
+xc1 d d_b x1 m1 en en_b vddl vss vbn vbp multiplicand_cell
+xc2 x1 m1 x2 m2 en en_b vddl vss vbn vbp multiplicand_cell
+xc3 x2 m2 x3 m3 en en_b vddl vss vbn vbp multiplicand_cell
+xc4 x3 m3 x4 m4 en en_b vddl vss vbn vbp multiplicand_cell
+xc5 x4 m4 x5 m5 en en_b vddl vss vbn vbp multiplicand_cell
+xc6 x5 m5 x6 m6 en en_b vddl vss vbn vbp multiplicand_cell
+xc7 x6 m6 x7 m7 en en_b vddl vss vbn vbp multiplicand_cell
+xc8 x7 m7 x8 m8 en en_b vddl vss vbn vbp multiplicand_cell
+xc9 x8 m8 x9 m9 en en_b vddl vss vbn vbp multiplicand_cell
+xc10 x9 m9 x10 m10 en en_b vddl vss vbn vbp multiplicand_cell
+xc11 x10 m10 x11 m11 en en_b vddl vss vbn vbp multiplicand_cell
+xc12 x11 m11 x12 m12 en en_b vddl vss vbn vbp multiplicand_cell
+xc13 x12 m12 x13 m13 en en_b vddl vss vbn vbp multiplicand_cell
+xc14 x13 m13 x14 m14 en en_b vddl vss vbn vbp multiplicand_cell
+xc15 x14 m14 x15 m15 en en_b vddl vss vbn vbp multiplicand_cell
+xc16 x15 m15 x16 m16 en en_b vddl vss vbn vbp multiplicand_cell
+xc17 x16 m16 x17 m17 en en_b vddl vss vbn vbp multiplicand_cell
+xc18 x17 m17 x18 m18 en en_b vddl vss vbn vbp multiplicand_cell
+xc19 x18 m18 x19 m19 en en_b vddl vss vbn vbp multiplicand_cell
+xc20 x19 m19 x20 m20 en en_b vddl vss vbn vbp multiplicand_cell
+xc21 x20 m20 x21 m21 en en_b vddl vss vbn vbp multiplicand_cell
+xc22 x21 m21 x22 m22 en en_b vddl vss vbn vbp multiplicand_cell
+xc23 x22 m22 x23 m23 en en_b vddl vss vbn vbp multiplicand_cell
+xc24 x23 m23 q m24 en en_b vddl vss vbn vbp multiplicand_cell
+
+* bias decoupling
+* Every switching cell kicks vbn through its starver's gate-drain capacitance. Without these
+* capacitors a travelling edge changes the speed of the edges behind it by tens of picoseconds.
+xdec_n vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xdec_p vbp vddl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+cen en vss 20f    $ estimated wire load
+cen_b en_b vss 20f    $ estimated wire load
 .ends multiplicand_line

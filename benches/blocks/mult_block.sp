@@ -1,23 +1,32 @@
 Multiplicand register block bench
 
 .param multiplicand_ns=8 code=4 lap_gap_ns=1 hold_ns=0
-.param t_write={112n + hold_ns*0}
+.param t_write={112n}
 .param t_t1={114n}
 .param t_lap={t_t1 + multiplicand_ns*1n + 3n + hold_ns*1n}
-.param t_stop={t_lap + code*30n}
+.param t_stop={t_lap + code*35n}
 
 .include $ROOT/spice/multiplicand_register.spice
+.include $ROOT/benches/iref_source.spice
 
 Vdd vdd 0 {vdd}
 Vcode code 0 {code}
+Vhold hold 0 {hold_ns}
 
-* bias stand-in
-Ibn vdd vbn 0.5u
-Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cbn vbn 0 1p
-Ibp vbp 0 0.5u
-Xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Cbp vbp vdd 1p
+* bias
+Vpd pd_src 0 0
+Rpd pd_src pd 500
+xiref vdd iref iref_source
+xbias vdd 0 iref pd vddl vbn_ring vbp_ring vbn_mult vbp_mult vbn_accx vbp_accx vbn_accy vbp_accy bias_tree
+
+* time step pacing
+* The transient runs with a 2 ns maximum step so that a long hold is cheap. These sources
+* put a breakpoint every 100 ps while the line is active: during the writes, and from just
+* before the laps to the end.
+Vpace_write pace_write 0 PULSE(0 1 0 100p 100p 100p 400p {floor((t_t1 + multiplicand_ns*1n + 3n)/400p) + 1})
+Rpace_write pace_write 0 1meg
+Vpace_lap pace_lap 0 PULSE(0 1 {t_lap - 1n} 100p 100p 100p 400p)
+Rpace_lap pace_lap 0 1meg
 
 * controls
 * The first t1 pulse is longer than the line, so out rises one full scale after it.
@@ -50,20 +59,24 @@ Creq lap_req 0 0.2p
 Xacc out vdd 0 0 0 0 vdd vdd acc_en sky130_fd_sc_hd__a22o_1
 Xseq out 0 0 vdd vdd out_n sky130_fd_sc_hd__inv_1
 
-Xdut t1 write_open lap lap_req flush out vdd vdd 0 vbn vbp multiplicand_register
+Xdut t1 write_open lap lap_req flush out vdd vddl 0 vbn_mult vbp_mult multiplicand_register
 
-.tran 10p {t_stop} 0 100p
-.save v(t1) v(out) v(code) v(vdd) v(lap_req) v(xdut.e_logic) v(xdut.en) v(xdut.en_b) v(xdut.d) v(xdut.far) v(xdut.trig) v(lap)
-
-.meas tran full_scale_s TRIG v(t1) VAL={vdd/2} RISE=1 TARG v(out) VAL={vdd/2} RISE=1 TD=39n
-.meas tran full_scale_ns param='full_scale_s*1e9'
+.tran 10p {t_stop} 0 2n
+.save v(t1) v(out) v(code) v(hold) v(vdd) v(lap_req) v(xdut.e_logic) v(xdut.en) v(xdut.en_b) v(xdut.d) v(xdut.far) v(xdut.trig) v(lap)
 
 .control
 run
 let half = v(vdd)[0] / 2
+let hold_s = v(hold)[0] * 1e-9
+
+* full scale, from the long first write into the empty line
+meas tran full_scale_s TRIG v(t1) VAL=$&half RISE=1 TARG v(out) VAL=$&half RISE=1 TD=39n
+let full_scale_ns = full_scale_s * 1e9
+echo "full_scale_ns = $&full_scale_ns"
+
 let k = v(code)[0]
 meas tran t1_s TRIG v(t1) VAL=$&half RISE=2 TARG v(t1) VAL=$&half FALL=2
-let t_lap = 114e-9 + t1_s + 2e-9
+let t_lap = 114e-9 + t1_s + 2e-9 + hold_s
 let worst = 0
 if k >= 1
   meas tran rise_s WHEN v(out)=$&half RISE=1 TD=$&t_lap
