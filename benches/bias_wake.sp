@@ -8,16 +8,12 @@ rpd pd_pin pd 500
 xiref vdd iref iref_source
 xdut vdd 0 iref pd vddl vbn_ring vbp_ring vbn_mult vbp_mult vbn_accx vbp_accx vbn_accy vbp_accy bias_tree
 
-* block loads
-* Stand-in of 0.4 pF per leg node until the line blocks are in.
-cload_n_ring vbn_ring 0 0.4p
-cload_p_ring vbp_ring 0 0.4p
-cload_n_mult vbn_mult 0 0.4p
-cload_p_mult vbp_mult 0 0.4p
-cload_n_accx vbn_accx 0 0.4p
-cload_p_accx vbp_accx 0 0.4p
-cload_n_accy vbn_accy 0 0.4p
-cload_p_accy vbp_accy 0 0.4p
+* block loads, every line held with its enable low
+xload_ring 0 ring_out vddl 0 vbn_ring vbp_ring gated_ring
+xload_mult 0 0 vdd mult_far vddl 0 vbn_mult vbp_mult multiplicand_line
+xdec_mult vbp_mult vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xload_accx 0 0 vdd accx_far vddl 0 vbn_accx vbp_accx accumulator_line
+xload_accy 0 0 vdd accy_far vddl 0 vbn_accy vbp_accy accumulator_line
 
 * unit replicas, drains held at vdd/2 by their own sources
 vhalf half 0 {vdd/2}

@@ -62,10 +62,10 @@ xc23 x22 m22 x23 m23 en en_b vddl vss vbn vbp multiplicand_cell
 xc24 x23 m23 q m24 en en_b vddl vss vbn vbp multiplicand_cell
 
 * bias decoupling
-* Every switching cell kicks vbn through its starver's gate-drain capacitance. Without these
-* capacitors a travelling edge changes the speed of the edges behind it by tens of picoseconds.
+* Every switching cell kicks vbn through its starver's gate-drain capacitance. Without this
+* capacitor a travelling edge changes the speed of the edges behind it by tens of picoseconds.
+* The vbp capacitor sits in the register, on vdd.
 xdec_n vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xdec_p vbp vddl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 cen en vss 20f    $ estimated wire load
 cen_b en_b vss 20f    $ estimated wire load

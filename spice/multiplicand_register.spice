@@ -27,6 +27,9 @@ Xtrig lap_req vdd trig_reset_b vss vss vdd vdd trig sky130_fd_sc_hd__dfrtp_1
 
 Xline d en en_b far vddl vss vbn vbp multiplicand_line
 
+* vbp decoupling, on vdd and not on vddl, so the line supply rising after pd does not kick it
+Xdec_p vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * output buffer
 Xout far vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 
