@@ -1,9 +1,11 @@
 # SAHMAC build and checks
-PYTHON ?= python3
-COSIM   = build/cosim/sahmac_cosim.so
-RTL     = rtl/sahmac_cosim.v rtl/sahmac_sequencer.sv
+COSIM  = build/cosim/sahmac_cosim.so
+RTL    = rtl/sahmac_cosim.v rtl/sahmac_sequencer.sv
+VENV   = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim lint test mac signoff clean
+.PHONY: all cosim venv lint test mac signoff clean
 
 all: cosim
 
@@ -15,17 +17,26 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
 	test -f $@
 
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy pytest matplotlib
+	touch $@
+
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module sahmac_cosim
 
-test:
+# measurement code against pulses of known width
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-# one MAC at typical, 8 ns by code 4
-mac: cosim
-	signoff sim signoff/sahmac.toml mac_one --corner tt
+# one MAC of 8 ns by code 4 at tt, on the schematic
+mac: cosim venv
+	signoff sim signoff/sahmac.toml mac_one --corner tt --at multiplicand_ns=8 --at code=4 \
+		--at wait_ns=5 --at vdd=1.8 --samples 0
 
-signoff: cosim
+signoff: cosim venv
 	signoff run signoff/sahmac.toml
 
 clean:

@@ -1,5 +1,8 @@
-* iref_source: degenerated pfet reference for benches
+* iref_source: the host's 0.5 uA reference, mirrored by a pfet pair from vdd
+* The ideal current stands for the host's trimmed reference and sits outside the macro. Both
+* branches draw from vdd, so the reference is counted in the supply current.
 .subckt iref_source vdd out
-xdeg vdd src vdd sky130_fd_pr__res_high_po w=0.35 l=1250    $ about 1.2 Mohm sets the current
-xsrc out 0 src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+iset gate 0 0.5u
+xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58     $ long, so the copy follows the drain little
+xcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends iref_source

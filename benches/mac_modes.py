@@ -41,7 +41,7 @@ def main():
     second = START + GAP
     macro = Macro(folder, f"mode_{case}")
     t1, t2, clear, expect = [], [], [], {}
-    stop = second + 1.5e-6
+    stop = second + 2.2e-6
 
     if case == 1:    # clear on a non-empty sum
         t1 = [(START, 4e-9), (second, 2e-9)]
@@ -56,23 +56,23 @@ def main():
         t1 = [(START, 4e-9)]
         t2 = [(START + T2_DELAY, centre(6))]
         expect = {"out": 16e-9, "code": 4, "overflow": 1}
-        stop = START + 1.5e-6
+        stop = START + 2.2e-6
     elif case == 4:  # t2 on a bin edge gives either neighbour, consistently
         t1 = [(START, 4e-9)]
         t2 = [(START + T2_DELAY, first + 2 * period)]
         expect = {"out": None, "code": (2, 3), "overflow": 0}
-        stop = START + 1.5e-6
+        stop = START + 2.2e-6
     elif case == 5:  # missing t2 drops the op, the next op is clean
         t1 = [(START, 8e-9), (START + 2.6e-6, 4e-9)]
         t2 = [(START + 2.6e-6 + T2_DELAY, centre(1))]
         second = START + 2.6e-6
         expect = {"out": 4e-9, "code": 1, "overflow": 1, "dropped_by": START + 2.4e-6}
-        stop = second + 1.5e-6
+        stop = second + 2.2e-6
     elif case == 6:  # a repeated t1 is ignored and flagged
         t1 = [(START, 4e-9), (START + 40e-9, 8e-9)]
         t2 = [(START + 80e-9, centre(1))]
         expect = {"out": 4e-9, "code": 1, "overflow": 1}
-        stop = START + 1.5e-6
+        stop = START + 2.2e-6
     elif case == 7:  # t2 500 ns after t1
         t1 = [(START, 4e-9)]
         t2 = [(START + 500e-9, centre(2))]
@@ -84,7 +84,7 @@ def main():
         t1 = [(second, 4e-9)]
         t2 = [(second + T2_DELAY, centre(2))]
         expect = {"out": 8e-9, "code": 2, "overflow": 0, "busy_until": 200e-9 + 1e-6}
-        stop = second + 1.5e-6
+        stop = second + 2.2e-6
     else:
         raise ValueError(f"no case {case}")
 

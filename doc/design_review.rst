@@ -118,8 +118,10 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - A 2 ns band held 2 us at ``ff_hot`` while it waits for ``t2`` leaks away, since only the
        accumulator cells had stacked hold devices.
      - serious
-     - Multiplicand cells hold through stacked off devices too.
-     - ``long_wait`` row (2 ns by code 1, ``t2`` 2 us after ``t1``, ``ff_hot``)
+     - Multiplicand cells hold through a long-channel gate device in series with the switch on
+       each side. The sequencer's window was widened to 106 clocks so that a ``t2`` rising 2 us
+       after ``t1`` falls is still accepted.
+     - ``long_wait`` row (2 ns by code 1, ``t2`` 2 us after ``t1`` falls, ``ff_hot``)
    * - R2
      - At the shortest full scale, the gap of zeros behind a 12 ns band is too narrow to survive a
        lap.

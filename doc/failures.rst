@@ -70,3 +70,54 @@ capacitance. The cell now cuts its stack above and below the input device, so th
 keep their charge, and only the starving drain is discharged. The write error is 0 to 1.2 ns
 depending on where the edge stops inside a cell. This is still far above the budget, and the
 accumulator is the largest error source in the macro.
+
+Reset that never reached the sequencer
+--------------------------------------
+
+In the first whole-macro run at ``tt`` neither register was flushed after reset and ``write_open``
+stayed low, so the op wrote nothing. Verilator starts every register at zero, so the sequencer sat
+in ``IDLE`` with its clock gate closed, and the asynchronous reset saw no falling edge of
+``rst_n``. The clock gate is now also open while ``rst_n`` is low, so the reset branch runs on the
+first clock. Icarus, which starts from unknown values, had not shown this.
+
+Sequencer library not loaded by the command benches
+---------------------------------------------------
+
+The first command-bench decks named the d_cosim library as ``$ROOT/build/...``, which only
+``signoff``'s own decks resolve. ngspice printed that it could not open the library and went on
+with a sequencer that never moved, so the run ended without an ``out`` pulse. The deck writer now
+resolves ``$ROOT``, and the measurement code fails a run whose log reports a library that did not
+load.
+
+Bias legs slow to wake under their real loads
+---------------------------------------------
+
+``bias_wake`` met its row (605 ns at ``tt``) while each leg carried a 0.4 pF stand-in. With the
+real ring, multiplicand line and both accumulator lines on the legs, the vbp legs had not settled
+2 us after ``pd`` fell. The multiplicand line's vbp decoupling capacitor went to ``vddl``, which
+rises from 0 V when the header closes and kicked ``vbp_mult`` to 2.8 V. That capacitor now sits in
+the register on ``vdd``. The legs are still slow, because the coarse p replica sits about 170 mV
+from the core and the core's own 0.5 uA then slews every loaded leg back through its filter.
+Driving the vbp core from the fine replica during the fine step did not help and was taken out.
+The ``wake`` row stays pending.
+
+Multiplicand full scale short at ff_hot
+---------------------------------------
+
+With the plain cells the line's full scale is 19.5 ns at ``tt`` but 11.8 ns at ``ff_hot``
+(``mult_block``), below the 13 ns that a 12 ns multiplicand needs, and copies shrink by up to 2 ns
+over four laps there. The cell delay is set mostly by the charge that the starving drains share
+with the timing node, not by the mirrored current, so it does not scale with the timing capacitor:
+a 2.2 um capacitor gave 26.4 ns at ``tt`` and 15.9 ns at ``ff_hot``, and 2.6 um gave 51.7 ns and
+30.8 ns. With 2.2 um the whole macro read 9.9 % at ``tt`` for 8 ns by code 4 and the wrong code at
+``ff_hot``, so the 2 um capacitor was kept. The bench reference was also changed from a
+degenerated pfet, whose current moved with the supply and the resistor corner, to a pfet mirror
+of a fixed 0.5 uA, which took the accumulator's full scale at ``ff_hot`` from 86 ns to 133 ns.
+
+Narrow bands lost in the multiplicand line
+------------------------------------------
+
+A 2 ns band does not survive the plain-cell line at ``tt``: in ``mac_pair`` pair 1 (2 ns by code
+1) ``out`` never pulsed, and ``mult_block`` loses 2 ns and 1.5 ns bands. The plan needs a 1.5 ns
+band to survive four laps at every corner. No fix has been found yet. The rows that use 2 ns
+multiplicands (``two_mac`` pair 1, ``single_mac`` at 2 ns, ``long_wait``) stay pending.

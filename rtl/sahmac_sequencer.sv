@@ -9,7 +9,7 @@ module sahmac_sequencer #(
     parameter logic [6:0] WINDOW_CLOCKS   = 7'd106,  // 2 us gap, the second pulse and its synchronizer
     parameter logic [6:0] WAKE_CLOCKS     = 7'd50,   // 1 us of bias settling after pd falls
     parameter logic [6:0] FLUSH_CLOCKS    = 7'd16,   // longer than the slowest accumulator, 290 ns at ss_cold
-    parameter logic [2:0] MFLUSH_CLOCKS   = 3'd4,    // longer than the slowest multiplicand line
+    parameter logic [2:0] MFLUSH_CLOCKS   = 3'd6,    // longer than the slowest multiplicand line, 90 ns at ss_cold
     parameter logic [6:0] WATCHDOG_CLOCKS = 7'd40    // the slowest read, 290 ns, with margin and the synchronizer
 ) (
     input  logic       clk,

@@ -137,9 +137,11 @@ class Macro:
         return [
             f"barm 0 armed i = (time > {self.armed_after:.6g} && v(busy) > {half:.6g}) ? 1e-5 : 0",
             "carm armed 0 1p",
+            "rarm armed 0 1e12",
             f"bramp 0 ramp i = (((v(armed) > 0.5 && v(busy) < {half:.6g}) || v(ramp) > 0.01)"
             " && v(ramp) < 500) ? 1e-4 : 0",
             "cramp ramp 0 1p",
+            "rramp ramp 0 1e12",
         ]
 
     def reaction(self, pulses):

@@ -32,24 +32,46 @@ the logic and the analog blocks.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from the run named beside
+it. `signoff run` in CI makes all of them again; `signoff/pending` lists every row that is not met
+and every part that is not built yet.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 0.59 % (31.81 ns against 32 ns) | `make mac` (`mac_one` at `tt`) |
+| Supply power at 100 kOp/s, analog part | at most 20 uW (whole macro) | 5.5 uW, of which 1.44 uA idle | `mac_power` at `tt`; the sequencer draws nothing through d_cosim, so the row is pending |
+| Multiplicand full scale | at least 13 ns | 19.5 ns at `tt`, 11.8 ns at `ff_hot` | `mult_block` |
+| Accumulator full scale | at least 100 ns | 143 ns at `tt`, 133 ns at `ff_hot` | `acc_block` |
+| Accumulator write error | 20 ps a write (budget) | 0 to 1.2 ns at `tt`, 0.45 to 1.5 ns at `ff_hot` | `acc_block` |
+| Hold droop, 10 us | 15 ps (project row) | 311 ps at `tt` | `hold_droop` |
+| Ring period | 8 ns (budget) | 5.8 ns at `tt`, 10.8 ns at `ss_cold`, 3.6 ns at `ff_hot` | `ring_block` |
+| Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block` |
+| Special cases of an op (project row `modes`) | 0 failed checks | 5 of 8 cases pass at `tt` | `mac_modes` |
+
+The macro holds 1280 MOS devices outside the kit's own cells at the logic boundary (counted from
+the `tt` netlist of `mac_one`). One simulated op at `tt` takes about 5.5 CPU-minutes on one thread
+(`mac_one`: about 50 s to read and expand the netlist and 270 s of transient), against the plan's
+budget of 3 minutes. CPU_TIMES
 
 How to run
 ----------
 
-On a fresh machine with the tools below, this runs one MAC of 8 ns by code 4 at the typical corner
-and prints its figures (`error_pct` is the error against T1 x k):
+On a fresh machine with the tools below, this builds the d_cosim library and a Python venv, runs
+one MAC of 8 ns by code 4 at the typical corner and prints its figures (`error_pct` is the error
+against T1 x k):
 
 ```
 make mac
 ```
 
-This runs the measurement tests, builds the d_cosim library and signs off every configuration in
-`signoff/`, as CI does:
+This runs the tests of the measurement code:
 
 ```
 make test
 ```
+
+CI (`.ci/run`) runs `make test`, builds everything from source and then `signoff run` on every
+configuration in `signoff/`.
 
 The project needs ngspice 45 with KLU, Verilator, g++, make, Python 3 with numpy, scipy,
 matplotlib and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
