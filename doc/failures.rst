@@ -121,3 +121,14 @@ A 2 ns band does not survive the plain-cell line at ``tt``: in ``mac_pair`` pair
 1) ``out`` never pulsed, and ``mult_block`` loses 2 ns and 1.5 ns bands. The plan needs a 1.5 ns
 band to survive four laps at every corner. No fix has been found yet. The rows that use 2 ns
 multiplicands (``two_mac`` pair 1, ``single_mac`` at 2 ns, ``long_wait``) stay pending.
+
+Spurious op after every op
+--------------------------
+
+In ``mac_modes`` and ``mac_pair`` at ``tt`` the second op of a run failed or gave a short ``out``
+pulse. ``busy`` fell at the end of an op and rose again one clock later with no new pulse. The
+step that ends an op returns to ``IDLE`` and raises ``flag_clear`` in the same clock, so on the
+next clock ``IDLE`` still saw the last op's synchronized flags and started a new op, which then
+sat in ``WAIT`` until the real pulses came or its window ran out. ``IDLE`` now ignores the
+synchronizers while ``flag_clear`` is high. The Icarus scratch run of four ops showed the extra
+rise of ``busy`` before the fix and not after it.

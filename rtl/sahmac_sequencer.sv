@@ -201,8 +201,9 @@ module sahmac_sequencer #(
                 flag_clear <= 1'b1;
             end else
                 case (state)
+                    // The synchronizers still hold the last op's flags while flag_clear is high.
                     IDLE:
-                        if (t1_sync[1] || t2_sync[1]) begin
+                        if (!flag_clear && (t1_sync[1] || t2_sync[1])) begin
                             state <= WAIT;
                             timer <= '0;
                         end

@@ -32,26 +32,30 @@ the logic and the analog blocks.
 Results
 -------
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named beside
-it. `signoff run` in CI makes all of them again; `signoff/pending` lists every row that is not met
-and every part that is not built yet.
+Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone; the others from `signoff sim` of
+the named block bench. `signoff/pending` lists every row that is not met and every part that is
+not built yet.
 
-| Row | Limit | Figure | Run |
+| Row or figure | Limit | Figure | Run |
 |---|---|---|---|
-| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 0.59 % (31.81 ns against 32 ns) | `make mac` (`mac_one` at `tt`) |
-| Supply power at 100 kOp/s, analog part | at most 20 uW (whole macro) | 5.5 uW, of which 1.44 uA idle | `mac_power` at `tt`; the sequencer draws nothing through d_cosim, so the row is pending |
-| Multiplicand full scale | at least 13 ns | 19.5 ns at `tt`, 11.8 ns at `ff_hot` | `mult_block` |
-| Accumulator full scale | at least 100 ns | 143 ns at `tt`, 133 ns at `ff_hot` | `acc_block` |
-| Accumulator write error | 20 ps a write (budget) | 0 to 1.2 ns at `tt`, 0.45 to 1.5 ns at `ff_hot` | `acc_block` |
-| Hold droop, 10 us | 15 ps (project row) | 311 ps at `tt` | `hold_droop` |
-| Ring period | 8 ns (budget) | 5.8 ns at `tt`, 10.8 ns at `ss_cold`, 3.6 ns at `ff_hot` | `ring_block` |
+| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 0.59 % (31.81 ns against 32 ns) | CI, `mac_one` |
+| `function_corners`: 8 ns by code 4 | at most 8 % | 16.5 % at `ss_cold`; 27.4 % at `ff_hot`, where code 3 was counted | CI, `mac_one` |
+| `single_mac`: 4 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 0.6 to 7.1 %, worst 12 ns by code 3; 2 ns gives no `out` pulse | CI, `mac_one` |
+| `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 19.4 % | CI, `mac_one` |
+| Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.35 uW: 28.8 pJ an op and 1.93 uA idle | CI, `mac_power` at `tt` |
+| Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1316 nA | CI, `standby` |
+| `wake` | at most 1000 ns | not settled 2 us after `pd` falls, at every corner | CI, `bias_wake` |
+| `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
+| `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 136 % | `mac_one` |
+| Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block` |
+| Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block` |
+| Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block` |
+| Ring period | 8 ns (budget) | 5.8 ns `tt`, 10.8 ns `ss_cold`, 3.6 ns `ff_hot` | `ring_block` |
 | Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block` |
-| Special cases of an op (project row `modes`) | 0 failed checks | 5 of 8 cases pass at `tt` | `mac_modes` |
 
 The macro holds 1280 MOS devices outside the kit's own cells at the logic boundary (counted from
-the `tt` netlist of `mac_one`). One simulated op at `tt` takes about 5.5 CPU-minutes on one thread
-(`mac_one`: about 50 s to read and expand the netlist and 270 s of transient), against the plan's
-budget of 3 minutes. CPU_TIMES
+the `tt` netlist of `mac_one`). CPU_TIMES
 
 How to run
 ----------
