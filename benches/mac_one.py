@@ -12,7 +12,7 @@ from sahmac.measure import (  # noqa: E402
     MeasureError, bin_centre, crossings, pulse_width, relative_error)
 
 T1_START = 400e-9
-LONGEST = 2e-6
+LONGEST = 1.4e-6
 
 
 def main():
