@@ -132,3 +132,14 @@ next clock ``IDLE`` still saw the last op's synchronized flags and started a new
 sat in ``WAIT`` until the real pulses came or its window ran out. ``IDLE`` now ignores the
 synchronizers while ``flag_clear`` is high. The Icarus scratch run of four ops showed the extra
 rise of ``busy`` before the fix and not after it.
+
+Pulse lost right after busy falls
+---------------------------------
+
+With the spurious op gone, the second op of every ``mac_pair`` run still gave no ``out`` pulse in
+CI. The host starts the next op 5 ns after ``busy`` falls, and ``busy`` fell on the same clock
+that raised ``flag_clear``. For the whole clock that followed, the accept flags were held clear,
+so the falling edge of the next ``t1`` was dropped while the multiplicand register had already
+written it. ``busy`` now covers ``flag_clear``, and the inputs are closed until it falls. In the
+Icarus scratch bench with a host that answers 5 ns after ``busy`` falls, the old sequencer lost
+every op after the first and the new one ran all four.

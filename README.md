@@ -55,7 +55,16 @@ not built yet.
 | Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block` |
 
 The macro holds 1280 MOS devices outside the kit's own cells at the logic boundary (counted from
-the `tt` netlist of `mac_one`). CPU_TIMES
+the `tt` netlist of `mac_one`).
+
+CPU time, one thread a run, from the run folders of the first full CI run (wall time of each run
+with eight runs at a time on an eight-core machine): `mac_one` about 4.6 minutes a run (32 runs,
+147 minutes), `mac_pair` about 9 minutes (6 runs, 54 minutes), `mac_modes` about 5.6 minutes
+(8 runs, 45 minutes), `mac_power` 6 minutes, and `bias_wake`, `hold_droop` and `standby` 5
+minutes together. The last full CI run (`.ci/run` on a clean clone, commit 6462b9f) took 33
+minutes of wall time and 222 CPU-minutes (user and system time). Both are over the plan's budgets
+of 3 CPU-minutes an op and 180 CPU-minutes for all benches, and on a two-core machine the run
+would need close to two hours. About 50 s of each run goes to reading and expanding the netlist.
 
 How to run
 ----------
