@@ -33,7 +33,7 @@ Results
 -------
 
 Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone; the others from `signoff sim` of
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 6462b9f; the others from `signoff sim` of
 the named block bench. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
 
