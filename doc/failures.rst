@@ -137,9 +137,10 @@ Pulse lost right after busy falls
 ---------------------------------
 
 With the spurious op gone, the second op of every ``mac_pair`` run still gave no ``out`` pulse in
-CI. The host starts the next op 5 ns after ``busy`` falls, and ``busy`` fell on the same clock
-that raised ``flag_clear``. For the whole clock that followed, the accept flags were held clear,
-so the falling edge of the next ``t1`` was dropped while the multiplicand register had already
-written it. ``busy`` now covers ``flag_clear``, and the inputs are closed until it falls. In the
-Icarus scratch bench with a host that answers 5 ns after ``busy`` falls, the old sequencer lost
-every op after the first and the new one ran all four.
+CI. The host starts the next op 5 ns after ``busy`` falls, and ``busy`` falls on the same clock
+that raises ``flag_clear``. For the whole clock that follows, the accept flags are held clear, so
+the falling edge of the next ``t1`` is dropped while the multiplicand register has already written
+it. A fix that kept ``busy`` high and the inputs closed while ``flag_clear`` is high let the second
+op of ``mac_pair`` finish (pair 2 at ``tt``: 44.96 ns against 96 ns, schematic), but in the full CI
+run on it ``function_typical`` rose from 0.59 % to 9.2 % at ``tt`` (``mac_one``, schematic), so it
+was taken out again. The fault is still open, and the rows that need a second op stay pending.

@@ -60,9 +60,7 @@ module sahmac_sequencer #(
     // input-accept flags
     logic t1_flag, t1_repeat, t2_flag, t2_repeat;
 
-    // flag_clear holds the flags clear for a whole clock, so the inputs stay closed until it
-    // falls and busy covers it.
-    assign ready      = ((state == IDLE) || (state == WAIT)) && !flag_clear;
+    assign ready      = (state == IDLE) || (state == WAIT);
     assign write_open = ready && !t1_flag;
 
     always_ff @(negedge t1 or posedge flag_clear)
@@ -325,6 +323,6 @@ module sahmac_sequencer #(
     assign out_gate = (state == Y_READ);
     assign y_flush  = (state == Y_FLUSH) || (state == FLUSH_ALL);
 
-    assign busy = (state != IDLE) || t1_flag || t2_flag || flag_clear;
+    assign busy = (state != IDLE) || t1_flag || t2_flag;
 
 endmodule

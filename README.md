@@ -44,7 +44,7 @@ not built yet.
 | `single_mac`: 4 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 0.6 to 7.1 %, worst 12 ns by code 3; 2 ns gives no `out` pulse | CI, `mac_one` |
 | `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 19.4 % | CI, `mac_one` |
 | Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.35 uW: 28.8 pJ an op and 1.93 uA idle | CI, `mac_power` at `tt` |
-| `two_mac` pair 2 (12 ns by code 4 twice), `tt` | at most 8 % | -53 % (44.96 ns against 96 ns), cycle 910 ns | `mac_pair`, after the busy fix; pair 1 gives no `out` pulse |
+| `two_mac`, `cycle_time` | at most 8 %, at most 2 us | no figure: the second op of a pair loses its `t1` | CI, `mac_pair` |
 | Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1316 nA | CI, `standby` |
 | `wake` | at most 1000 ns | not settled 2 us after `pd` falls, at every corner | CI, `bias_wake` |
 | `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
