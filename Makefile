@@ -5,7 +5,7 @@ VENV   = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv lint test mac signoff clean
+.PHONY: all cosim venv lint test mac convergence signoff clean
 
 all: cosim
 
@@ -35,6 +35,17 @@ test: venv
 mac: cosim venv
 	signoff sim signoff/sahmac.toml mac_one --corner tt --at multiplicand_ns=8 --at code=4 \
 		--at wait_ns=5 --at vdd=1.8 --samples 0
+
+# solver study of that MAC, one run a setting (doc/convergence.rst)
+MAC_RUN = build/signoff/sahmac.sim.mac_one/spec/mac_one/tt_code_4.0_multiplicand_ns_8.0_vdd_1.8_wait_ns_5.0
+# The study needs the run's folder, not its verdict, so a missed row does not stop it.
+convergence: cosim venv
+	-signoff sim signoff/sahmac.toml mac_one --corner tt --at multiplicand_ns=8 --at code=4 \
+		--at wait_ns=5 --at vdd=1.8 --samples 0
+	$(PYTHON) -m sahmac.convergence $(MAC_RUN) build/convergence \
+		reltol=1e-3,tmax_ns=5 reltol=2e-4,tmax_ns=5,xtrtol=2 reltol=2e-4,tmax_ns=5 \
+		reltol=1e-4,tmax_ns=5,xtrtol=2 reltol=1e-4,tmax_ns=5 reltol=1e-4,tmax_ns=2.5 \
+		reltol=5e-5,tmax_ns=2.5 reltol=2.5e-5,tmax_ns=1.25
 
 signoff: cosim venv
 	signoff run signoff/sahmac.toml

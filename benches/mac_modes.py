@@ -7,10 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
+from sahmac.bench import (  # noqa: E402
+    NOMINAL_RING, OP_START, Macro, SimulationError, planning, pulse_levels, write_plan)
 from sahmac.measure import MeasureError, bin_centre, crossings, pulses  # noqa: E402
 
-START = 400e-9
+START = OP_START
+POWER_DOWN = 200e-9
 GAP = 1.3e-6          # second op, well after busy of the first has fallen at tt
 T2_DELAY = 10e-9
 TOLERANCE = 0.05
@@ -30,10 +32,10 @@ def out_width(waves, after):
     return found[0][1] - found[0][0] if found else 0.0
 
 
-def main():
+def build_case(first, period):
+    """The case's macro, its stop time and what it must show."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     case = int(float(os.environ["SIGNOFF_CASE"]))
-    first, period = calibrate_ring(folder)
 
     def centre(code):
         return bin_centre(first, period, code)
@@ -79,11 +81,12 @@ def main():
         expect = {"out": 8e-9, "code": 2, "overflow": 0}
         stop = START + 2e-6
     elif case == 8:  # an op right after wake
-        macro.steps["pd"] = [(0.0, 1.0), (200e-9, 0.0)]
-        second = 200e-9 + 1.7e-6
+        wake = START + POWER_DOWN
+        macro.steps["pd"] = [(START, 1.0), (wake, 0.0)]
+        second = wake + 1.7e-6
         t1 = [(second, 4e-9)]
         t2 = [(second + T2_DELAY, centre(2))]
-        expect = {"out": 8e-9, "code": 2, "overflow": 0, "busy_until": 200e-9 + 1e-6}
+        expect = {"out": 8e-9, "code": 2, "overflow": 0, "wake": wake, "busy_until": wake + 1e-6}
         stop = second + 2.2e-6
     else:
         raise ValueError(f"no case {case}")
@@ -92,7 +95,18 @@ def main():
     macro.steps["t2"] = pulse_levels(t2)
     macro.steps["clear"] = pulse_levels(clear)
     macro.clock_until = stop
-    last = max(start for start, _ in t1 + t2)
+    return macro, stop, expect
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    case = int(float(os.environ["SIGNOFF_CASE"]))
+    if planning():
+        write_plan(folder, lambda first, period: build_case(first, period)[0])
+        return
+
+    macro, stop, expect = build_case(*NOMINAL_RING)
+    last = max(time for time, level in macro.steps["t1"] + macro.steps["t2"] if level)
     waves = macro.run(stop, stop_when=("busy", -1, f"time > {last + 20e-9:.6g}"))
 
     half = waves["vdd"][0] / 2
@@ -117,7 +131,7 @@ def main():
         misses.append("the op with no t2 was not dropped in time")
     if "busy_until" in expect:
         rises = crossings(waves["time"], waves["busy"], half, 1)
-        early = [fall for fall in falls if 200e-9 < fall < expect["busy_until"]]
+        early = [fall for fall in falls if expect["wake"] < fall < expect["busy_until"]]
         if early or not rises.size:
             misses.append("busy fell before the bias had settled")
 

@@ -9,29 +9,35 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sahmac.bench import Macro, SimulationError, calibrate_ring, pulse_levels  # noqa: E402
+from sahmac.bench import (  # noqa: E402
+    NOMINAL_RING, OP_START, Macro, SimulationError, planning, pulse_levels, write_plan)
 from sahmac.measure import MeasureError, bin_centre, crossings  # noqa: E402
 
-START = 400e-9
+START = OP_START
 T2_DELAY = 20e-9
 MULTIPLICAND = 12e-9
 CODE = 4
-CLOCK_UNTIL = 1.8e-6
-IDLE = (2.4e-6, 3.0e-6)
+CLOCK_UNTIL = START + 1.4e-6
+IDLE = (START + 2.0e-6, START + 2.6e-6)
 RATE = 100e3
+
+
+def build(first, period):
+    # The host stops the clock once the op is over, so the idle stretch draws only bias and leakage.
+    macro = Macro(Path(os.environ["SIGNOFF_DIR"]), "mac_power")
+    macro.steps["t1"] = pulse_levels([(START, MULTIPLICAND)])
+    macro.steps["t2"] = pulse_levels([(START + T2_DELAY, bin_centre(first, period, CODE))])
+    macro.clock_until = CLOCK_UNTIL
+    return macro
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    first, period = calibrate_ring(folder)
+    if planning():
+        write_plan(folder, build)
+        return
 
-    # The host stops the clock once the op is over, so the idle stretch draws only bias and leakage.
-    macro = Macro(folder, "mac_power")
-    macro.steps["t1"] = pulse_levels([(START, MULTIPLICAND)])
-    macro.steps["t2"] = pulse_levels([(START + T2_DELAY, bin_centre(first, period, CODE))])
-    macro.clock_until = CLOCK_UNTIL
-    waves = macro.run(IDLE[1], tmax=2e-9, measure_supply=True)
-
+    waves = build(*NOMINAL_RING).run(IDLE[1], tmax=2e-9, measure_supply=True)
     time = waves["time"]
     vdd = waves["vdd"][0]
     current = -waves["supply"]
@@ -45,7 +51,7 @@ def main():
         raise MeasureError("too few points in the idle stretch")
     idle_current = np.trapezoid(current[idle], time[idle]) / (time[idle][-1] - time[idle][0])
 
-    window = (time >= START - 100e-9) & (time <= falls[0] + 100e-9)
+    window = (time >= START - 20e-9) & (time <= falls[0] + 100e-9)
     energy = vdd * np.trapezoid(current[window] - idle_current, time[window])
     power = energy * RATE + vdd * idle_current
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-specification and the plan. A second reading of the plan added two cases (R1 and R2). The table keeps each
+specification and the plan. A second reading of the plan added two cases (R1 and R2), and the review
+after the first transistor cut added cases 19 to 34. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it in this project today. "Not built
 yet" names the part that will bring the test. Rows, benches and configurations are those of
 ``signoff/sahmac.toml``.
@@ -34,8 +35,10 @@ yet" names the part that will bring the test. Rows, benches and configurations a
        written with no flag.
      - serious
      - One asynchronous accept flag per input, closed by the pulse's own falling edge. The op starts
-       when both are in.
-     - ``modes`` row, cases 6 (repeated ``t1``) and 7 (``t2`` 500 ns after ``t1``)
+       when both are in. ``busy`` stays high, and the inputs closed, for the clock in which the
+       flags are cleared after an op, so the next op's pulses never meet the clear.
+     - ``modes`` row, cases 6 (repeated ``t1``) and 7 (``t2`` 500 ns after ``t1``), the second op
+       of ``mac_pair``
    * - 4
      - A 2 ns band dies in the slow accumulator cells.
      - serious
@@ -71,8 +74,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
    * - 10
      - The CPU budget does not close.
      - serious
-     - Runs end when the op is done, the ring is calibrated by a short run, idle stretches use a
-       large TMAX.
+     - Runs end when the op is done, the ring is calibrated in the op's own run, idle stretches use
+       a large TMAX.
      - CPU time of each bench in the README
    * - 11
      - The drawn line gets no DRC or LVS.
@@ -129,3 +132,94 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - Full scale F is set so that F less 12 ns, plus the loop delay, exceeds the narrowest surviving
        gap at every crossing.
      - ``crossing_gap`` row (12 ns by code 4 at ff, 1.62 V, 85 C)
+   * - 19
+     - The multiplicand line is not skewed, and 2 ns bands are lost even in the plain line.
+     - serious
+     - Skewed cells whose input span is at most 1 ns at the slowest crossing.
+     - Not built yet (skewed cells, ``mult_block`` at every corner and crossing, ``single_mac`` at 2
+       ns)
+   * - 20
+     - Accumulator write error of 0 to 1.2 ns, because the held edge leaves the next cell's input
+       devices half on (+6.1 % at 12 ns by code 1).
+     - serious
+     - One ramp node per cell, restored to the rails before it drives anything, with the hold switches
+       below the starver's cascode.
+     - Not built yet (rebuilt cell, ``acc_block`` write-error row at every corner)
+   * - 21
+     - Cell delays spread fivefold over the corners from one fixed reference.
+     - serious
+     - Unit starving devices of one length under wide-swing cascodes, and the delay set by the timing
+       capacitor's ramp.
+     - Not built yet (full-scale and ring-period rows at every corner, crossing runs)
+   * - 22
+     - The ring is calibrated on another netlist, so a mismatch sample counted code 3 for code 4.
+     - serious
+     - Every macro bench calibrates the ring at the start of its own run, on the same netlist and
+       sample, and places its pulses from it before the run resumes. The op fails when its own ring
+       edges give another code or put T2 more than 10 % of P off the bin centre.
+     - ``mac_one`` and ``mac_pair`` at every corner and sample, ``tests/test_calibration.py``
+   * - 23
+     - The bias legs do not settle within 2 us after ``pd`` falls.
+     - serious
+     - Cascoded starvers, so the legs need no large decoupling capacitor.
+     - ``wake`` row at every corner (pending)
+   * - 24
+     - Hold droop of 316 to 508 ps in 10 us against 15 ps.
+     - serious
+     - Separate the cell leakage from the bias recovery after a write and fix each.
+     - ``hold_droop`` row at every corner (pending)
+   * - 25
+     - Timing figures depend on the solver by more than a nanosecond.
+     - serious
+     - Every bench runs at reltol 1e-4, where halving the tolerance and the step moves ``out`` by 1.3
+       ps.
+     - Convergence study of ``mac_one`` in ``doc/convergence.rst`` (``make convergence``). A drift row
+       on a short bench is not built yet.
+   * - 26
+     - The bias core's 1 by 1 um devices run in weak inversion, and one sample moved the ring period
+       from 5.86 to 7.33 ns.
+     - serious
+     - Mirror devices sized from the kit's matching constants.
+     - ``mismatch`` row (pending)
+   * - 27
+     - The error budget left out F_Y - F_X.
+     - serious
+     - F_Y - F_X is carried in every error line, with identical loads on X and Y.
+     - Not built yet (block run of both full scales at every corner), ``single_mac`` at 2 ns
+   * - 28
+     - X and Y on separate bias legs put F_Y - F_X near 2 ns sigma.
+     - serious
+     - X and Y share one leg.
+     - Not built yet (the bias tree still has separate X and Y legs), ``mismatch``
+   * - 29
+     - At the fast crossing a 17 ns line holds only 13.6 ns.
+     - serious
+     - Spread budget of -20 to +23 %, full scale of at least 17.5 ns at ``tt``.
+     - Not built yet (crossing runs, block rows)
+   * - 30
+     - Charge sharing in the switch stack depends on the stop position, and a four-pfet stack may stall
+       at ss, 1.62 V, -20 C.
+     - serious
+     - Hold switches below the cascode. Headroom shown at that crossing.
+     - Not built yet (``acc_block`` write-error row, crossing run)
+   * - 31
+     - Restoring inverters of minimum size give a threshold sigma near 13 mV.
+     - serious
+     - Restoring input devices sized for a threshold sigma near 3 mV.
+     - ``mismatch`` row (pending)
+   * - 32
+     - Device and CPU budgets below what was measured.
+     - minor
+     - 1,500 devices. The calibration and the op of a bench share one ngspice session and one netlist
+       setup.
+     - CPU figures in the README
+   * - 33
+     - A slow wake residual moves F_Y - F_X by some 60 ps between the two reads.
+     - minor
+     - The wake figure is each leg's current within 0.1 % of its final value.
+     - ``wake`` row (pending)
+   * - 34
+     - A full Y on an empty sum gives a runt on ``out``.
+     - minor
+     - Y's read is gated by the level of its full flag.
+     - Not built yet (a ``mac_modes`` case)

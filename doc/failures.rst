@@ -137,10 +137,59 @@ Pulse lost right after busy falls
 ---------------------------------
 
 With the spurious op gone, the second op of every ``mac_pair`` run still gave no ``out`` pulse in
-CI. The host starts the next op 5 ns after ``busy`` falls, and ``busy`` falls on the same clock
-that raises ``flag_clear``. For the whole clock that follows, the accept flags are held clear, so
-the falling edge of the next ``t1`` is dropped while the multiplicand register has already written
-it. A fix that kept ``busy`` high and the inputs closed while ``flag_clear`` is high let the second
-op of ``mac_pair`` finish (pair 2 at ``tt``: 44.96 ns against 96 ns, schematic), but in the full CI
-run on it ``function_typical`` rose from 0.59 % to 9.2 % at ``tt`` (``mac_one``, schematic), so it
-was taken out again. The fault is still open, and the rows that need a second op stay pending.
+CI. The host starts the next op 5 ns after ``busy`` falls, and ``busy`` fell on the same clock that
+raised ``flag_clear``. For the whole clock that followed, the accept flags were held clear, so the
+falling edge of the next ``t1`` was dropped while the multiplicand register had already written it.
+``busy`` now covers ``flag_clear``, and the inputs stay closed until it falls.
+
+This fix was first taken out again, because in CI ``function_typical`` rose from 0.59 % to 9.2 % at
+``tt`` with it. Both readings were taken at ngspice's default tolerance, where ``out`` moves by
+more than a nanosecond with the placement of time steps (see the next entry). At the converged
+tolerance the fixed sequencer gives 30.65 ns against 32 ns, 4.2 %, so the fix is kept.
+
+Timing figures that follow the solver
+-------------------------------------
+
+The same ``mac_one`` deck gave 29.10 ns at reltol 1e-3 and 30.65 ns at 1e-4, and the first cut's
+committed 0.59 % (31.81 ns) was a default-tolerance figure too. Which node carries the error has
+not been isolated. The study in ``doc/convergence.rst`` showed that reltol 1e-4 is converged to a
+few picoseconds while the maximum step hardly matters, so every bench now runs at 1e-4. It costs
+about twice the CPU time of the default.
+
+Ring calibrated on another netlist
+----------------------------------
+
+The first benches measured the ring in a deck that held only the ring path, so a mismatch sample
+drew other devices there than in the macro, and the macro's loads were missing. Every macro run
+now sends a ``t2`` pulse alone after its reset flush, stops after it, calls the bench script to
+place its pulses from the ring edges it just measured, and resumes after a second reset with those
+pulses. The op then checks its own ring edges and fails when they give another code or put T2
+more than 10 % of P off the bin centre. The calibration and the second flush add about a fifth to
+each run, but no second ngspice start.
+
+A cheaper order that calibrated before the first reset, while Verilator's zero-initialised
+sequencer already let the ring run, failed that check at ``ff_hot``: the ring ran at 10.3 ns 15 ns
+and 400 ns into the run but at 6.1 ns in the op, which came after the flush. The calibration now
+follows the flush, as the op does. Why the ring is slow before the first flush has not been
+looked into.
+
+Sum lost in the transfer back
+-----------------------------
+
+With the second op running, ``mac_pair`` pair 2 at ``tt`` gave 42.3 ns for both ops, so the second
+``out`` showed the second product alone, and ``mac_modes`` case 2 (code 0 after a 4 ns op) gave no
+``out`` pulse. X never kept the sum. X's data input is held low after a flush until X's enable has
+fallen, and the sequencer went from X's flush straight into the read of Y, whose pulse writes into
+X. The flush enable handed over to the write enable in the same clock, so the enable never fell and
+X wrote zeros. A clock of rest (``X_REST``) now separates the flush from the transfer back.
+
+Stuck in power-down
+-------------------
+
+In ``mac_modes`` case 8 ``busy`` rose when ``pd`` fell and never fell again. The clock gate opened
+only while ``pd`` differed from its synchronized copy, and that copy settles one clock before the
+state machine can act on it, so the gate closed first. On ``pd`` rising the state never left
+``IDLE``, and on ``pd`` falling it entered ``POWER_DOWN`` and stayed. The gate now also stays open
+while the state disagrees with the synchronized ``pd``. An Icarus scratch run of reset, a
+power-down and two ops, which is not committed, went through ``POWER_DOWN``, ``WAKE`` and
+``FLUSH_ALL`` back to ``IDLE`` after the fix.

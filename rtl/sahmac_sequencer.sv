@@ -47,7 +47,7 @@ module sahmac_sequencer #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, WAIT, CAPTURE, CLEAR_X, LAPS, X_READ, X_FLUSH, Y_READ, Y_FLUSH,
+        IDLE, WAIT, CAPTURE, CLEAR_X, LAPS, X_READ, X_FLUSH, X_REST, Y_READ, Y_FLUSH,
         DROP, FLUSH_ALL, POWER_DOWN, WAKE
     } state_t;
 
@@ -60,7 +60,9 @@ module sahmac_sequencer #(
     // input-accept flags
     logic t1_flag, t1_repeat, t2_flag, t2_repeat;
 
-    assign ready      = (state == IDLE) || (state == WAIT);
+    // flag_clear holds the flags clear for a whole clock, so the inputs stay closed until it
+    // falls and busy covers it.
+    assign ready      = ((state == IDLE) || (state == WAIT)) && !flag_clear;
     assign write_open = ready && !t1_flag;
 
     always_ff @(negedge t1 or posedge flag_clear)
@@ -127,9 +129,11 @@ module sahmac_sequencer #(
     logic gate_enable, gate_latch, gclk, pd_seen;
 
     // The gate is open while rst_n is low, so a reset that began before the first clock
-    // still reaches the registers.
+    // still reaches the registers. It also stays open until the state has followed the
+    // synchronized pd, because pd_seen settles one clock before the state can see it.
     assign gate_enable = (state != IDLE && state != POWER_DOWN) || t1_flag || t2_flag
-                         || (pd != pd_seen) || flag_clear || !rst_n;
+                         || (pd != pd_seen) || (pd_seen != (state == POWER_DOWN))
+                         || flag_clear || !rst_n;
 
     always_latch
         if (!clk)
@@ -263,8 +267,13 @@ module sahmac_sequencer #(
                     X_FLUSH:
                         if (!x_sync[1] || timer == WATCHDOG_CLOCKS) begin
                             timer <= '0;
-                            state <= Y_READ;
+                            state <= X_REST;
                         end
+
+                    // X's data input stays low after a flush until its enable has fallen, so
+                    // the enable must drop for a clock before Y's read pulse writes into X.
+                    X_REST:
+                        state <= Y_READ;
 
                     Y_READ:
                         if (y_sync[1] || timer == WATCHDOG_CLOCKS) begin
@@ -323,6 +332,6 @@ module sahmac_sequencer #(
     assign out_gate = (state == Y_READ);
     assign y_flush  = (state == Y_FLUSH) || (state == FLUSH_ALL);
 
-    assign busy = (state != IDLE) || t1_flag || t2_flag;
+    assign busy = (state != IDLE) || t1_flag || t2_flag || flag_clear;
 
 endmodule

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from sahmac.measure import MeasureError, crossings, read_wrdata, ring_calibration
@@ -66,8 +67,38 @@ def clock_source(until, start=10e-9):
             f" ? {{vdd}}*0.5*(1+tanh({CLOCK_SHARPNESS}*sin({phase}))) : 0")
 
 
+def simulate(folder, name, text):
+    """Run one deck in batch mode in its own folder, and fail on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name],
+                            cwd=folder, stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0 or FAILURE.search(output):
+        raise SimulationError(f"ngspice failed on {deck}, see {log}")
+
+
+# Every macro run calibrates its own ring after the reset flush: a t2 pulse alone, then a second
+# reset whose flush clears the count, after which the bench's ops begin. A calibration ahead of the
+# first flush is not used, because at ff_hot the ring ran at 10.3 ns there against 6.1 ns in the op.
+CALIBRATION_T2 = (390e-9, 60e-9)
+RESET = (465e-9, 20e-9)
+OP_START = 880e-9
+NOMINAL_RING = (0.63e-9, 5.86e-9)
+COUNT_STOP = 5
+PLAN = "plan.ngs"
+
+
 class Macro:
-    """One transistor-level run of the macro, its stimulus given as pin steps."""
+    """One transistor-level run of the macro, its stimulus given as pin steps.
+
+    The run stops after the calibration pulse, the bench script is called again with --plan to
+    place its pulses from the measured ring (see `plan`), and the run resumes with them. Pulses
+    placed after busy falls take their times from DC sources, so the plan can move them too.
+    """
 
     saved = ["t1", "t2", "out", "busy", "overflow", "code2", "code1", "code0", "xdut.ring", "vdd"]
 
@@ -76,10 +107,31 @@ class Macro:
         self.name = name
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.steps = {pin: [] for pin in PINS}
-        self.steps["rst"] = [(20e-9, 1.0)]
+        reset, low = RESET
+        self.steps["rst"] = [(20e-9, 1.0), (reset, 0.0), (reset + low, 1.0)]
+        self.calibration = [CALIBRATION_T2]
         self.after_busy = {}
         self.armed_after = None
         self.clock_until = None
+
+    def sources(self):
+        """Source lines of every pin, with the calibration pulse ahead of the bench's t2 pulses."""
+        lines = []
+        for pin in PINS:
+            if pin == "clk" and self.clock_until is not None:
+                lines.append(f"bclk clk_s 0 {clock_source(self.clock_until)}")
+                continue
+            steps = self.steps[pin]
+            if pin == "t2":
+                steps = pulse_levels(self.calibration) + steps
+            if pin in self.after_busy:
+                lines.append(f"v{pin} {pin}_a 0 {pwl(steps, self.vdd)}")
+                lines.append(f"b{pin} {pin}_s {pin}_a v = {self.reaction(pin)}")
+                for name, value in self.reaction_times(pin):
+                    lines.append(f"v{name} {name} 0 dc {value:.6g}")
+            else:
+                lines.append(f"v{pin} {pin}_s 0 {pwl(steps, self.vdd)}")
+        return lines
 
     def deck(self, stop, tmax, measure_supply=False, stop_when=None):
         lines = [f"{self.name}: SAHMAC at its pins"]
@@ -92,14 +144,7 @@ class Macro:
             "vhost vhost 0 {vdd}",
             "xiref vdd iref iref_source",
         ]
-        for pin in PINS:
-            if pin == "clk" and self.clock_until is not None:
-                lines.append(f"bclk clk_s 0 {clock_source(self.clock_until)}")
-            elif pin in self.after_busy:
-                lines.append(f"v{pin} {pin}_a 0 {pwl(self.steps[pin], self.vdd)}")
-                lines.append(f"b{pin} {pin}_s {pin}_a v = {self.reaction(self.after_busy[pin])}")
-            else:
-                lines.append(f"v{pin} {pin}_s 0 {pwl(self.steps[pin], self.vdd)}")
+        lines += self.sources()
         if self.after_busy:
             lines += self.host_timer()
         lines += [
@@ -118,11 +163,20 @@ class Macro:
             lines.append(f"bwatch watch 0 v = ({condition}) ? v({node}) : {resting}")
             compare = "gt" if direction > 0 else "lt"
             watch = [f"stop when v(watch) {compare} {self.vdd / 2:.6g}"]
+        start, width = self.calibration[-1]
+        script = Path(sys.argv[0]).resolve()
         lines += [
             ".control",
+            # the pause for the plan is debug entry 1, ahead of the saves
+            f"stop when time > {start + width + 5e-9:.6g}",
             "save " + " ".join(saved + (["v(watch)"] if watch else [])),
-            *watch,
             f"tran 100p {stop:.6g} 0 {tmax:.6g}",
+            "wrdata calibration.txt v(t2) v(xdut.ring) v(vdd)",
+            f"shell {sys.executable} {script} --plan",
+            f"source {PLAN}",
+            "delete 1",
+            *watch,
+            "resume",
             f"wrdata {self.name}.txt " + " ".join(saved),
             "quit",
             ".endc",
@@ -144,82 +198,105 @@ class Macro:
             "rramp ramp 0 1e12",
         ]
 
-    def reaction(self, pulses):
-        """Source expression of pulses placed in ns after the host timer starts, with 200 ps edges."""
+    def reaction_times(self, pin):
+        """Names and values (ns after busy falls) of the DC sources that time a reacting pin."""
+        times = []
+        for index, (start, width) in enumerate(self.after_busy[pin]):
+            times.append((f"react_{pin}_{index}_on", start * 1e9))
+            times.append((f"react_{pin}_{index}_off", (start + width) * 1e9))
+        return times
+
+    def reaction(self, pin):
+        """Source expression of pulses placed after the host timer starts, with 200 ps edges."""
         edge = EDGE * 1e9
         terms = []
-        for start, width in pulses:
-            begin, end = start * 1e9, (start + width) * 1e9
-            for offset, sign in ((begin, "+"), (end, "-")):
-                terms.append(f"{sign} min(max((v(ramp)*10 - {offset - edge / 2:.6g})/{edge:.6g}, 0), 1)")
+        for name, _ in self.reaction_times(pin):
+            sign = "+" if name.endswith("_on") else "-"
+            terms.append(f"{sign} min(max((v(ramp)*10 - v({name}) + {edge / 2:.6g})/{edge:.6g}, 0), 1)")
         return f"{self.vdd:.6g}*(" + " ".join(terms) + ")"
 
-    def run(self, stop, tmax=1e-9, measure_supply=False, stop_when=None):
-        """Simulate and return the saved waveforms by node name."""
+    def plan(self):
+        """ngspice commands that move the bench's pulses to where this run's ring puts them."""
+        lines = ["*ng_script"]
+        for line in self.sources():
+            name, _, text = line.partition(" ")
+            if line.startswith("v") and " pwl(" in line:
+                points = text[text.index("pwl(") + 4:-1]
+                lines.append(f"alter @{name}[pwl] = [ {points} ]")
+            elif line.startswith("vreact_"):
+                lines.append(f"alter {name} dc = {text.split()[-1]}")
+        return "\n".join(lines) + "\n"
+
+    def run(self, stop, tmax=5e-9, measure_supply=False, stop_when=None):
+        """Simulate and return the saved waveforms by node name.
+
+        The 5 ns maximum step is the one of the convergence study. Clock edges set the step
+        while the clock runs.
+        """
+        plan = self.folder / PLAN
+        plan.unlink(missing_ok=True)
         simulate(self.folder, self.name, self.deck(stop, tmax, measure_supply, stop_when))
+        if not plan.exists():
+            raise SimulationError(f"the run in {self.folder} was not planned from its calibration")
         names = [node.replace("xdut.", "") for node in self.saved]
         if measure_supply:
             names.append("supply")
         return read_wrdata(self.folder / f"{self.name}.txt", names)
 
 
-def simulate(folder, name, text):
-    """Run one deck in batch mode in its own folder, and fail on any ngspice error."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name],
-                            cwd=folder, stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or FAILURE.search(output):
-        raise SimulationError(f"ngspice failed on {deck}, see {log}")
+def calibration(folder):
+    """First counted ring edge after the calibration pulse rises at the pin, and the ring period.
 
-
-RING_DECK = """ring_calibration: the macro's ring path alone, t2 at the pin
-.include {header}
-.include {netlist}
-{iref}
-.subckt ring_path vdd vss iref t2 ring
-xbias vdd vss iref vss vddl vbn_ring vbp_ring vbn_mult vbp_mult vbn_accx vbp_accx vbn_accy vbp_accy
-+ bias_tree
-xcond2 t2 t2c vdd vss edge_conditioner
-xringen t2c vdd vss vss vdd vdd ring_en sky130_fd_sc_hd__and2_1
-xring ring_en ring vddl vss vbn_ring vbp_ring gated_ring
-xin_ring ring vss vss vdd vdd ring_n sky130_fd_sc_hd__inv_1
-cw_ring ring vss 4f
-cw_t2c t2c vss 4f
-.ends ring_path
-vdd vdd 0 {{vdd}}
-xiref vdd iref iref_source
-vt2 t2_s 0 {source}
-rt2 t2_s t2 500
-xdut vdd 0 iref t2 ring ring_path
-.control
-save v(t2) v(ring) v(vdd)
-tran 100p {stop:.6g} 0 1n
-wrdata ring_calibration.txt v(t2) v(ring) v(vdd)
-quit
-.endc
-.end
-"""
-
-
-def calibrate_ring(folder, start=50e-9, width=60e-9):
-    """First counted ring edge after t2 rises at the pin, and the ring period.
-
-    The run holds the macro's ring path only (bias tree, t2 conditioner, ring enable, ring and
-    its load), because the rest of the macro plays no part while t2 alone is high.
+    The sequencer counts five edges and then stops the ring, so only those are used.
     """
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    simulate(folder, "ring_calibration", RING_DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        iref=expand("benches/iref_source.spice"),
-        source=pwl(pulse_levels([(start, width)]), vdd), stop=start + width + 10e-9))
-    waves = read_wrdata(Path(folder) / "ring_calibration.txt", ["t2", "ring", "vdd"])
+    waves = read_wrdata(Path(folder) / "calibration.txt", ["t2", "ring", "vdd"])
     half = waves["vdd"][0] / 2
     rises = crossings(waves["time"], waves["t2"], half, 1)
-    if not rises.size:
-        raise MeasureError("t2 never rose in the ring calibration")
-    return ring_calibration(crossings(waves["time"], waves["ring"], half, 1), rises[0])
+    falls = crossings(waves["time"], waves["t2"], half, -1)
+    if not rises.size or not falls.size:
+        raise MeasureError("the calibration pulse is missing")
+    edges = crossings(waves["time"], waves["ring"], half, 1)
+    edges = edges[(edges > rises[0]) & (edges < falls[0])][:COUNT_STOP]
+    return ring_calibration(edges, rises[0])
+
+
+def own_ring_check(waves, start, code, period):
+    """The op's own ring edges against its intended code: the bin offset of T2 as a share of P.
+
+    Raises when the ring gave another count or T2 sits more than 10 % of P off the bin centre.
+    """
+    time = waves["time"]
+    half = waves["vdd"][0] / 2
+    rises = crossings(time, waves["t2"], half, 1)
+    falls = crossings(time, waves["t2"], half, -1)
+    rises, falls = rises[rises > start], falls[falls > start]
+    if not rises.size or not falls.size:
+        raise MeasureError("the op's t2 pulse is missing")
+    edges = crossings(time, waves["ring"], half, 1)
+    edges = edges[(edges > rises[0]) & (edges < falls[0])]
+    if min(edges.size, COUNT_STOP) != code:
+        raise MeasureError(f"the ring gave {edges.size} edges in t2, code {code} was intended")
+    offset = (falls[0] - rises[0]) - ((edges[0] - rises[0]) + (code - 0.5) * period)
+    if abs(offset) > 0.1 * period:
+        raise MeasureError(f"t2 sits {offset * 1e9:.3f} ns off its bin centre")
+    return offset
+
+
+def planning():
+    """True when ngspice has called the bench script to place its pulses."""
+    return "--plan" in sys.argv[1:]
+
+
+def write_plan(folder, build):
+    """Place the bench's pulses from this run's calibration and write them as ngspice commands.
+
+    `build(first, period)` returns the bench's macro. The pulses move but keep their number, so
+    every source keeps its count of points and can be altered in place.
+    """
+    first, period = calibration(folder)
+    planned = build(first, period).plan()
+    nominal = build(*NOMINAL_RING).plan()
+    if [len(line.split()) for line in planned.splitlines()] != \
+            [len(line.split()) for line in nominal.splitlines()]:
+        raise MeasureError("the calibrated pulses do not match the deck's sources point for point")
+    (Path(folder) / PLAN).write_text(planned)
