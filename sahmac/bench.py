@@ -41,7 +41,7 @@ def pwl(levels, vdd):
         points.append((time - EDGE / 2, level * vdd))
         points.append((time + EDGE / 2, new * vdd))
         level = new
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
 def pulse_levels(pulses):
@@ -81,15 +81,28 @@ def simulate(folder, name, text):
         raise SimulationError(f"ngspice failed on {deck}, see {log}")
 
 
-# Every macro run calibrates its own ring after the reset flush: a t2 pulse alone, then a second
-# reset whose flush clears the count, after which the bench's ops begin. A calibration ahead of the
-# first flush is not used, because at ff_hot the ring ran at 10.3 ns there against 6.1 ns in the op.
+# Every macro run calibrates its own ring in a first, short transient of the same netlist in the
+# same ngspice session: the reset flush and a t2 pulse alone. The bench script then places its
+# pulses from the ring it measured, and a second transient runs the ops from the start. The
+# calibration runs at the default tolerance, since the op checks its own ring edges and only needs
+# T2 within 10 % of a period, and at ff_hot the ring is slow until the first flush is over.
 CALIBRATION_T2 = (390e-9, 60e-9)
-RESET = (465e-9, 20e-9)
-OP_START = 880e-9
+CALIBRATION_RELTOL = 1e-3
+OP_START = 400e-9
+# pulses that a transient must not see are moved this far out
+PARK = 100e-6
 NOMINAL_RING = (0.63e-9, 5.86e-9)
 COUNT_STOP = 5
 PLAN = "plan.ngs"
+
+
+def op_reltol():
+    """The relative tolerance that signoff's header sets for the benches, as text."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found = re.findall(r"^\.options?\b.*\breltol=(\S+)", header, flags=re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise SimulationError("the header sets no reltol for the ops")
+    return found[-1]
 
 
 class Macro:
@@ -107,23 +120,26 @@ class Macro:
         self.name = name
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.steps = {pin: [] for pin in PINS}
-        reset, low = RESET
-        self.steps["rst"] = [(20e-9, 1.0), (reset, 0.0), (reset + low, 1.0)]
+        self.steps["rst"] = [(20e-9, 1.0)]
         self.calibration = [CALIBRATION_T2]
         self.after_busy = {}
         self.armed_after = None
         self.clock_until = None
 
-    def sources(self):
-        """Source lines of every pin, with the calibration pulse ahead of the bench's t2 pulses."""
+    def sources(self, calibrating):
+        """Source lines of every pin. The calibration sees its own t2 pulse and the reset, the
+        ops see the bench's pulses, and each keeps the other's pulses parked."""
         lines = []
         for pin in PINS:
             if pin == "clk" and self.clock_until is not None:
                 lines.append(f"bclk clk_s 0 {clock_source(self.clock_until)}")
                 continue
             steps = self.steps[pin]
+            if calibrating and pin != "rst":
+                steps = [(time + PARK, level) for time, level in steps]
             if pin == "t2":
-                steps = pulse_levels(self.calibration) + steps
+                shift = 0.0 if calibrating else PARK
+                steps = pulse_levels([(start + shift, width) for start, width in self.calibration]) + steps
             if pin in self.after_busy:
                 lines.append(f"v{pin} {pin}_a 0 {pwl(steps, self.vdd)}")
                 lines.append(f"b{pin} {pin}_s {pin}_a v = {self.reaction(pin)}")
@@ -144,7 +160,7 @@ class Macro:
             "vhost vhost 0 {vdd}",
             "xiref vdd iref iref_source",
         ]
-        lines += self.sources()
+        lines += self.sources(calibrating=True)
         if self.after_busy:
             lines += self.host_timer()
         lines += [
@@ -167,16 +183,15 @@ class Macro:
         script = Path(sys.argv[0]).resolve()
         lines += [
             ".control",
-            # the pause for the plan is debug entry 1, ahead of the saves
-            f"stop when time > {start + width + 5e-9:.6g}",
             "save " + " ".join(saved + (["v(watch)"] if watch else [])),
-            f"tran 100p {stop:.6g} 0 {tmax:.6g}",
+            f"option reltol={CALIBRATION_RELTOL:g}",
+            f"tran 100p {start + width + 5e-9:.6g} 0 {tmax:.6g}",
             "wrdata calibration.txt v(t2) v(xdut.ring) v(vdd)",
             f"shell {sys.executable} {script} --plan",
             f"source {PLAN}",
-            "delete 1",
+            f"option reltol={op_reltol()}",
             *watch,
-            "resume",
+            f"tran 100p {stop:.6g} 0 {tmax:.6g}",
             f"wrdata {self.name}.txt " + " ".join(saved),
             "quit",
             ".endc",
@@ -218,7 +233,7 @@ class Macro:
     def plan(self):
         """ngspice commands that move the bench's pulses to where this run's ring puts them."""
         lines = ["*ng_script"]
-        for line in self.sources():
+        for line in self.sources(calibrating=False):
             name, _, text = line.partition(" ")
             if line.startswith("v") and " pwl(" in line:
                 points = text[text.index("pwl(") + 4:-1]

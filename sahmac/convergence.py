@@ -42,21 +42,17 @@ def rerun(source, target, setting, snapshot, settings_file):
                   flags=re.MULTILINE)
     deck = re.sub(r"^(tran \S+ \S+ 0 )\S+$", lambda match: f"{match.group(1)}{tmax:.6g}", deck,
                   flags=re.MULTILINE)
-    control = f".options {options}\n.control\n" if options else ".control\n"
+    # the setting applies to the op's transient, after the calibration and its plan
+    op = f"option {options}\n" if options else ""
     if xtrtol is not None:
-        control += f"set xtrtol={xtrtol}\n"
-    deck = deck.replace(".control\n", control, 1)
+        op += f"set xtrtol={xtrtol}\n"
+    deck = re.sub(r"^(source plan\.ngs\n)option reltol=\S+\n", lambda match: match.group(1) + op, deck,
+                  flags=re.MULTILINE)
     deck = re.sub(r"^shell (\S+) \S+/benches/(\S+)", lambda match:
                   f"shell {match.group(1)} {snapshot.resolve()}/benches/{match.group(2)}", deck,
                   flags=re.MULTILINE)
     (target / "mac_one.sp").write_text(deck)
     shutil.copy(settings_file, target / ".spiceinit")
-
-    # the setting's own options replace those that signoff put in the header
-    header = (target / "header.spice").read_text()
-    for key in re.findall(r"(\w+)=", options):
-        header = re.sub(rf"^(\.options? .*?)\s{key}=\S+", r"\1", header, flags=re.MULTILINE)
-    (target / "header.spice").write_text(header)
 
     code, multiplicand, vdd, wait = PARAMETERS.search(source.name).groups()
     environment = dict(os.environ, SIGNOFF_DIR=str(target.resolve()), SIGNOFF_CODE=code,
