@@ -7,10 +7,12 @@ from one study of the longest common case, ``mac_one`` at 8 ns by code 4, ``tt``
 A setting counts as converged when halving both the relative tolerance and the maximum step moves
 ``out`` by less than 10 ps.
 
-The study reran one ``mac_one`` deck at each setting, with the ring calibration, the plan and the op
-in one ngspice session as the bench runs them. All eight settings ran at once on eight cores, one
-thread each, so the CPU times include that sharing. ``set xtrtol`` replaces the trtol of 1 that
-ngspice forces on the whole circuit when it holds XSPICE devices.
+The sweep below was made on an earlier form of the bench, in which the ring calibration, the plan
+and the op ran in one transient with a second reset flush before the op. It reran one ``mac_one``
+deck at each setting (``python3 -m sahmac.convergence`` on a ``signoff sim`` run folder). All eight
+settings ran at once on eight cores, one thread each, so the CPU times include that sharing.
+``set xtrtol`` replaces the trtol of 1 that ngspice forces on the whole circuit when it holds
+XSPICE devices.
 
 .. list-table::
    :header-rows: 1
@@ -79,5 +81,34 @@ fifth of the time points but moves ``out`` by 15 ps, and a tighter ``chgtol`` (1
 
 Every bench therefore runs at reltol 1e-4, set once in ``[spice]`` of ``signoff/sahmac.toml``. The
 blocks' accumulator benches (``acc_block``, ``hold_droop``) keep their own 1e-5.
+
+The bench now runs the calibration as a first short transient at the default tolerance and the op
+as a second transient from the start at the header's tolerance. The op's own ring check covers the
+calibration, which only has to place T2 within 10 % of a period. The halving check was repeated on
+that form, on the deck of a ``signoff sim`` run of ``mac_one`` at 8 ns by code 4, ``tt``, with two
+settings run at once beside a CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol of the op
+     - Maximum step
+     - ``out`` (ns)
+     - CPU (s)
+   * - 1e-3
+     - 5 ns
+     - 29.126
+     - 392
+   * - 1e-4
+     - 5 ns
+     - 30.638
+     - not recorded (the ``signoff sim`` run itself)
+   * - 5e-5
+     - 2.5 ns
+     - 30.641
+     - 891
+
+Halving the tolerance and the step moved ``out`` by 3 ps, so the setting holds for the bench as it
+runs in CI.
 
 The study is rerun with ``make convergence``, which writes its runs to ``build/convergence``.

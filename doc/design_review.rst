@@ -154,9 +154,10 @@ yet" names the part that will bring the test. Rows, benches and configurations a
    * - 22
      - The ring is calibrated on another netlist, so a mismatch sample counted code 3 for code 4.
      - serious
-     - Every macro bench calibrates the ring at the start of its own run, on the same netlist and
-       sample, and places its pulses from it before the run resumes. The op fails when its own ring
-       edges give another code or put T2 more than 10 % of P off the bin centre.
+     - Every macro bench calibrates the ring in a first short transient of its own ngspice session,
+       on the same netlist and sample, and places its pulses from it before the ops' transient. The
+       op fails when its own ring edges give another code or put T2 more than 10 % of P off the bin
+       centre.
      - ``mac_one`` and ``mac_pair`` at every corner and sample, ``tests/test_calibration.py``
    * - 23
      - The bias legs do not settle within 2 us after ``pd`` falls.
@@ -171,7 +172,7 @@ yet" names the part that will bring the test. Rows, benches and configurations a
    * - 25
      - Timing figures depend on the solver by more than a nanosecond.
      - serious
-     - Every bench runs at reltol 1e-4, where halving the tolerance and the step moves ``out`` by 1.3
+     - Every bench runs at reltol 1e-4, where halving the tolerance and the step moves ``out`` by 3
        ps.
      - Convergence study of ``mac_one`` in ``doc/convergence.rst`` (``make convergence``). A drift row
        on a short bench is not built yet.

@@ -181,7 +181,9 @@ With the second op running, ``mac_pair`` pair 2 at ``tt`` gave 42.3 ns for both 
 ``out`` pulse. X never kept the sum. X's data input is held low after a flush until X's enable has
 fallen, and the sequencer went from X's flush straight into the read of Y, whose pulse writes into
 X. The flush enable handed over to the write enable in the same clock, so the enable never fell and
-X wrote zeros. A clock of rest (``X_REST``) now separates the flush from the transfer back.
+X wrote zeros. A clock of rest (``X_REST``) now separates the flush from the transfer back. With
+it, pair 2 at ``tt`` gives 85.1 ns against 96 ns and case 2 gives 4.24 ns against 4 ns
+(``signoff sim``, schematic), so the sum is kept, and what is left is the accuracy of the cells.
 
 Stuck in power-down
 -------------------
@@ -192,4 +194,6 @@ state machine can act on it, so the gate closed first. On ``pd`` rising the stat
 ``IDLE``, and on ``pd`` falling it entered ``POWER_DOWN`` and stayed. The gate now also stays open
 while the state disagrees with the synchronized ``pd``. An Icarus scratch run of reset, a
 power-down and two ops, which is not committed, went through ``POWER_DOWN``, ``WAKE`` and
-``FLUSH_ALL`` back to ``IDLE`` after the fix.
+``FLUSH_ALL`` back to ``IDLE`` after the fix. In ``mac_modes`` case 8 ``busy`` now falls 1.43 us
+after ``pd`` falls, but the op that follows counts no ring edge, because the ring's bias leg has
+not woken yet (the ``wake`` row), so the case still fails.

@@ -33,40 +33,67 @@ Results
 -------
 
 Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 6462b9f; the others from `signoff sim` of
-the named block bench. `signoff/pending` lists every row that is not met and every part that is
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 56696c5; the others
+from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
+of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
 
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
-| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 0.59 % (31.81 ns against 32 ns) | CI, `mac_one` |
-| `function_corners`: 8 ns by code 4 | at most 8 % | 16.5 % at `ss_cold`; 27.4 % at `ff_hot`, where code 3 was counted | CI, `mac_one` |
-| `single_mac`: 4 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 0.6 to 7.1 %, worst 12 ns by code 3; 2 ns gives no `out` pulse | CI, `mac_one` |
-| `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 19.4 % | CI, `mac_one` |
-| Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.35 uW: 28.8 pJ an op and 1.93 uA idle | CI, `mac_power` at `tt` |
-| `two_mac`, `cycle_time` | at most 8 %, at most 2 us | no figure: the second op of a pair loses its `t1` | CI, `mac_pair` |
+| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 4.24 % (30.64 ns against 32 ns) | CI, `mac_one` |
+| `function_corners`: 8 ns by code 4 | at most 8 % | 20.6 % at `ss_cold`, 11.6 % at `ff_hot` | CI, `mac_one` |
+| `single_mac`: 2 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 3.2 to 20.7 % for 4 to 12 ns (worst 8 ns by code 1); 2 ns gives no `out` pulse | CI, `mac_one` |
+| `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 18.6 % | CI, `mac_one` |
+| `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 11.3 % `tt`, 13.0 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1 gives no `out` pulse | CI, `mac_pair` |
+| `cycle_time` | at most 2 us | pair 2: 930 ns `tt`, 1175 ns `ss_cold`; no figure for pair 1, nor for pair 2 at `ff_hot` | CI, `mac_pair` |
+| Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.33 uW: 28.5 pJ an op and 1.93 uA idle | CI, `mac_power` at `tt` |
 | Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1316 nA | CI, `standby` |
-| `wake` | at most 1000 ns | not settled 2 us after `pd` falls, at every corner | CI, `bias_wake` |
+| `wake` | at most 1000 ns | not settled within the bench's 2 us at any corner | CI, `bias_wake` |
 | `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
-| `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | 24.2 % | CI, `mac_one` |
-| `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 136 % | CI, `mac_one` |
-| Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block` |
-| Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block` |
-| Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block` |
-| Ring period | 8 ns (budget) | 5.8 ns `tt`, 10.8 ns `ss_cold`, 3.6 ns `ff_hot` | `ring_block` |
-| Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block` |
+| `modes` (project row), eight cases at `tt` | no failed check | 4 of 8 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge) | CI, `mac_modes` |
+| `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | no `out` pulse | CI, `mac_one` |
+| `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 4.62 %, met | CI, `mac_one` |
+| Ring period, from the calibration transient | 8 ns (budget) | 5.82 ns `tt`, 10.64 ns `ss_cold`, 5.67 ns `ff_hot` | CI, `mac_one` |
+| Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block`, first cut at the default tolerance |
+| Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
+| Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
+| Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block`, first cut at the default tolerance |
 
 The macro holds 1280 MOS devices outside the kit's own cells at the logic boundary (counted from
 the `tt` netlist of `mac_one`).
 
-CPU time, one thread a run, from the run folders of the first full CI run (wall time of each run
-with eight runs at a time on an eight-core machine): `mac_one` about 4.6 minutes a run (32 runs,
-147 minutes), `mac_pair` about 9 minutes (6 runs, 54 minutes), `mac_modes` about 5.6 minutes
-(8 runs, 45 minutes), `mac_power` 6 minutes, and `bias_wake`, `hold_droop` and `standby` 5
-minutes together. The last full CI run (`.ci/run` on a clean clone, commit 6462b9f) took 33
-minutes of wall time and 222 CPU-minutes (user and system time). Both are over the plan's budgets
-of 3 CPU-minutes an op and 180 CPU-minutes for all benches, and on a two-core machine the run
-would need close to two hours. About 50 s of each run goes to reading and expanding the netlist.
+How the benches run
+-------------------
+
+Each macro bench is a Python script that writes one ngspice deck around `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. The deck runs two transients in one ngspice session, so the netlist is set up
+once and both see the same mismatch sample. The first resets the macro and sends a `t2` pulse
+alone, from which the bench script (called back with `--plan`) takes the first counted ring edge
+and the period P and places every `t2` at the centre of its code bin. The second transient runs
+the ops from the start. The op then measures its own ring edges and fails when they give another
+code or put T2 more than 10 % of P off the centre. The calibration runs at the default tolerance,
+because only the op's figures are timing figures.
+
+CPU time
+--------
+
+The CI run at 56696c5 (`.ci/run` on a clean clone of this eight-core machine, eight runs at a
+time) took 113 minutes of wall time. The spec check took 101 minutes of it (754 run-minutes), and
+the planted fault's rerun of `function_typical` 10 minutes. The mean wall time
+of a run, with eight at a time, was about 14 minutes for `mac_one` (32 runs), 23 minutes for
+`mac_pair` (6 runs), 17 minutes for `mac_modes` (8 runs) and 17 minutes for `mac_power`, and the
+decks `bias_wake`, `hold_droop` and `standby` took 6 minutes together. Runs that share the cores
+slow each other down. One `mac_one` op at reltol 1e-4 made 63,000 Newton iterations over 15,600
+time points at about 12 ms an iteration, with twelve runs on the eight cores, while a run alone
+at the default tolerance took 5.7 ms an iteration (`.option acct`, 8 ns by code 4 at `tt`).
+Setting up the netlist takes about 5 s.
+
+This is far over the plan's budgets of 3 CPU-minutes an op and 180 CPU-minutes for all benches.
+Even on eight cores the run comes close to CI's 120 minutes, and on a two-core machine it would
+take several hours. Each
+clock edge costs about 25 time points at the converged tolerance, and the ring's bursts and the
+multiplicand laps take most of the rest, so the saving has to come from the cells and the
+benches.
 
 How to run
 ----------
@@ -85,6 +112,8 @@ This runs the tests of the measurement code:
 make test
 ```
 
+`make convergence` reruns the solver study of that MAC at other tolerances and steps.
+
 CI (`.ci/run`) runs `make test`, builds everything from source and then `signoff run` on every
 configuration in `signoff/`.
 
@@ -101,7 +130,7 @@ Layout
 | `spice/` | The blocks and the top level, `sahmac.spice` |
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `benches/` | Decks and command benches, with `blocks/` for the block benches |
-| `sahmac/` | Measurement code (edge times, pulse widths, errors) and the deck writer of the command benches |
+| `sahmac/` | Measurement code (edge times, pulse widths, errors), the deck writer of the command benches and the convergence study |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table and the log of design failures |
+| `doc/` | Design review table, the log of design failures and the solver convergence study |
