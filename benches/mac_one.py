@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sahmac.bench import (  # noqa: E402
     NOMINAL_RING, OP_START, Macro, SimulationError, calibration, own_ring_check, planning,
     pulse_levels, write_plan)
-from sahmac.measure import MeasureError, crossings, pulse_width, relative_error  # noqa: E402
+from sahmac.measure import MeasureError, bin_centre, crossings, pulse_width, relative_error  # noqa: E402
 
 LONGEST = 1.4e-6
 
@@ -28,7 +28,7 @@ def build(first, period):
     t2_start = OP_START + multiplicand + wait
     macro = Macro(folder, "mac_one")
     macro.steps["t1"] = pulse_levels([(OP_START, multiplicand)])
-    macro.steps["t2"] = pulse_levels([(t2_start, first + (code - 0.5) * period)])
+    macro.steps["t2"] = pulse_levels([(t2_start, bin_centre(first, period, code))])
     macro.clock_until = t2_start + LONGEST
     return macro
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sahmac.bench import (  # noqa: E402
     NOMINAL_RING, OP_START, Macro, SimulationError, calibration, own_ring_check, planning,
     pulse_levels, write_plan)
-from sahmac.measure import MeasureError, crossings, pulse_width, relative_error  # noqa: E402
+from sahmac.measure import MeasureError, bin_centre, crossings, pulse_width, relative_error  # noqa: E402
 
 PAIRS = {1: (2e-9, 1), 2: (12e-9, 4)}
 FIRST_OP = OP_START
@@ -31,7 +31,7 @@ def settings():
 
 def build(first, period):
     folder, multiplicand, code = settings()
-    multiplier = first + (code - 0.5) * period
+    multiplier = bin_centre(first, period, code)
 
     # The second op starts HOST_REACTION after busy falls, through the host timer.
     pair = Macro(folder, "mac_pair")

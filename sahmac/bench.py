@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sahmac.measure import MeasureError, crossings, read_wrdata, ring_calibration
+from sahmac.measure import MeasureError, bin_centre, crossings, read_wrdata, ring_calibration
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE = 200e-12
@@ -259,20 +259,27 @@ class Macro:
         return read_wrdata(self.folder / f"{self.name}.txt", names)
 
 
+def edges_in_pulse(waves, after):
+    """The first t2 pulse after `after` (its rise and fall) and the ring's rising edges inside it."""
+    time = waves["time"]
+    half = waves["vdd"][0] / 2
+    rises = crossings(time, waves["t2"], half, 1)
+    falls = crossings(time, waves["t2"], half, -1)
+    rises, falls = rises[rises > after], falls[falls > after]
+    if not rises.size or not falls.size:
+        raise MeasureError("the t2 pulse is missing")
+    edges = crossings(time, waves["ring"], half, 1)
+    return rises[0], falls[0], edges[(edges > rises[0]) & (edges < falls[0])]
+
+
 def calibration(folder):
     """First counted ring edge after the calibration pulse rises at the pin, and the ring period.
 
     The sequencer counts five edges and then stops the ring, so only those are used.
     """
     waves = read_wrdata(Path(folder) / "calibration.txt", ["t2", "ring", "vdd"])
-    half = waves["vdd"][0] / 2
-    rises = crossings(waves["time"], waves["t2"], half, 1)
-    falls = crossings(waves["time"], waves["t2"], half, -1)
-    if not rises.size or not falls.size:
-        raise MeasureError("the calibration pulse is missing")
-    edges = crossings(waves["time"], waves["ring"], half, 1)
-    edges = edges[(edges > rises[0]) & (edges < falls[0])][:COUNT_STOP]
-    return ring_calibration(edges, rises[0])
+    rise, _, edges = edges_in_pulse(waves, 0.0)
+    return ring_calibration(edges[:COUNT_STOP], rise)
 
 
 def own_ring_check(waves, start, code, period):
@@ -280,18 +287,10 @@ def own_ring_check(waves, start, code, period):
 
     Raises when the ring gave another count or T2 sits more than 10 % of P off the bin centre.
     """
-    time = waves["time"]
-    half = waves["vdd"][0] / 2
-    rises = crossings(time, waves["t2"], half, 1)
-    falls = crossings(time, waves["t2"], half, -1)
-    rises, falls = rises[rises > start], falls[falls > start]
-    if not rises.size or not falls.size:
-        raise MeasureError("the op's t2 pulse is missing")
-    edges = crossings(time, waves["ring"], half, 1)
-    edges = edges[(edges > rises[0]) & (edges < falls[0])]
+    rise, fall, edges = edges_in_pulse(waves, start)
     if min(edges.size, COUNT_STOP) != code:
         raise MeasureError(f"the ring gave {edges.size} edges in t2, code {code} was intended")
-    offset = (falls[0] - rises[0]) - ((edges[0] - rises[0]) + (code - 0.5) * period)
+    offset = (fall - rise) - bin_centre(edges[0] - rise, period, code)
     if abs(offset) > 0.1 * period:
         raise MeasureError(f"t2 sits {offset * 1e9:.3f} ns off its bin centre")
     return offset
