@@ -111,4 +111,37 @@ settings run at once beside a CI run:
 Halving the tolerance and the step moved ``out`` by 3 ps, so the setting holds for the bench as it
 runs in CI.
 
+We also looked for a cheaper setting of the same accuracy, on the same deck with one device-load
+thread (``num_threads=1``), each run alone or two at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting of the op
+     - Accepted time points
+     - ``out`` (ns)
+     - CPU (s)
+   * - reltol 1e-4, trtol 1
+     - 10,598
+     - 30.639
+     - 725
+   * - reltol 1e-4, ``set xtrtol=7``
+     - 4,789
+     - 29.211
+     - 437
+   * - reltol 3e-5, ``set xtrtol=7``
+     - 7,875
+     - 30.628
+     - 612
+   * - reltol 1e-4, ``.option bypass=1``
+     - 6,970
+     - no ``out`` pulse
+     - 423
+
+The default trtol of 7 puts ``out`` 1.4 ns short at reltol 1e-4. Tightening reltol to win it back
+leaves it 11 ps short and saves only a sixth of the time, and device bypass breaks the op. The
+converged setting therefore stays as it is. The same deck run with ngspice's default of one
+device-load thread a core made exactly the same iterations and gave the same ``out``, at 972
+CPU-seconds.
+
 The study is rerun with ``make convergence``, which writes its runs to ``build/convergence``.

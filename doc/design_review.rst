@@ -75,8 +75,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - The CPU budget does not close.
      - serious
      - Runs end when the op is done, the ring is calibrated in the op's own run, idle stretches use
-       a large TMAX.
-     - CPU time of each bench in the README
+       a large TMAX, and every ngspice run loads its devices on one thread.
+     - CPU time of each bench in the README. Still open: the benches take about 630 CPU-minutes
+       against 180, since the setup, the clock edges and the laps alone exceed 3 minutes an op.
    * - 11
      - The drawn line gets no DRC or LVS.
      - serious

@@ -197,3 +197,17 @@ power-down and two ops, which is not committed, went through ``POWER_DOWN``, ``W
 ``FLUSH_ALL`` back to ``IDLE`` after the fix. In ``mac_modes`` case 8 ``busy`` now falls 1.43 us
 after ``pd`` falls, but the op that follows counts no ring edge, because the ring's bias leg has
 not woken yet (the ``wake`` row), so the case still fails.
+
+Benches far over their CPU budget
+---------------------------------
+
+A ``mac_one`` run at the converged tolerance takes 725 CPU-seconds on one thread, against a plan of
+3 minutes an op, and the benches come to about 630 CPU-minutes against 180 (README, CPU time).
+Measured with ``.option acct``, 70 s of every run go to setting up the netlist, because ngspice
+expands each kit transistor with its own copy of its 48 binned models, and the device load takes 7.9 ms a Newton
+iteration. The clock edges take about a third of the op's time points, since XSPICE devices force
+trtol to 1, and the multiplicand laps take nearly half. ngspice also loaded the devices on every
+core by default, which cost a third more CPU for the same run. The benches now run on one thread.
+Loosening trtol moved ``out`` by 1.4 ns, and device bypass lost the ``out`` pulse
+(``doc/convergence.rst``), so the rest of the saving has to come from a circuit with fewer devices
+and fewer switching events.

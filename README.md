@@ -59,8 +59,8 @@ not built yet.
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
 | Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block`, first cut at the default tolerance |
 
-The macro holds 1280 MOS devices outside the kit's own cells at the logic boundary (counted from
-the `tt` netlist of `mac_one`).
+The macro holds 1006 MOS devices of its own and 53 kit cells at the logic boundary, which add
+274 more (counted from the `tt` netlist of `mac_one`).
 
 How the benches run
 -------------------
@@ -77,23 +77,38 @@ because only the op's figures are timing figures.
 CPU time
 --------
 
-The CI run at 56696c5 (`.ci/run` on a clean clone of this eight-core machine, eight runs at a
-time) took 113 minutes of wall time. The spec check took 101 minutes of it (754 run-minutes), and
-the planted fault's rerun of `function_typical` 10 minutes. The mean wall time
-of a run, with eight at a time, was about 14 minutes for `mac_one` (32 runs), 23 minutes for
-`mac_pair` (6 runs), 17 minutes for `mac_modes` (8 runs) and 17 minutes for `mac_power`, and the
-decks `bias_wake`, `hold_droop` and `standby` took 6 minutes together. Runs that share the cores
-slow each other down. One `mac_one` op at reltol 1e-4 made 63,000 Newton iterations over 15,600
-time points at about 12 ms an iteration, with twelve runs on the eight cores, while a run alone
-at the default tolerance took 5.7 ms an iteration (`.option acct`, 8 ns by code 4 at `tt`).
-Setting up the netlist takes about 5 s.
+One `mac_one` run (8 ns by code 4, `tt`) alone on one thread takes 725 CPU-seconds: 70 s to set
+up the netlist and 660 s for its two transients, which make 62,600 Newton iterations over 15,100
+time points (10,600 accepted). Loading the devices takes 497 s of that, 7.9 ms an iteration, and
+factoring the matrix 72 s (`.option acct`, run by hand on the deck of a `signoff sim` run). The
+setup is this long because ngspice expands every kit transistor with its own copy of the 48
+binned models of its subcircuit, about 1 MB an instance, and the setup grows faster than the
+number of instances (1 s for 100 and 6 s for 400 in a deck of transistors alone). With ngspice's default of one thread a core the same run took 972
+CPU-seconds for 604 s of wall time, so the benches now set `num_threads=1`, which leaves every
+figure as it was (the same iterations and the same `out` to the femtosecond).
 
-This is far over the plan's budgets of 3 CPU-minutes an op and 180 CPU-minutes for all benches.
-Even on eight cores the run comes close to CI's 120 minutes, and on a two-core machine it would
-take several hours. Each
-clock edge costs about 25 time points at the converged tolerance, and the ring's bursts and the
-multiplicand laps take most of the rest, so the saving has to come from the cells and the
-benches.
+Scaled by the time points of the CI run at 56696c5 (70 s of setup a run and 62 ms an accepted time
+point), the benches take about 630 CPU-minutes: 365 for the 32 `mac_one` runs, 117 for the six
+`mac_pair` runs, 113 for the eight `mac_modes` cases, 15 for `mac_power` and 12 for the planted
+fault's rerun. That is 3.5 times the plan's 180 CPU-minutes, and about five hours on a two-core
+machine. On the eight-core machine of that run `.ci/run` took 113 minutes.
+
+The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
+setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
+accepted time points at trtol 1, which ngspice forces on a circuit with XSPICE devices, so the
+clock alone costs about 160 CPU-seconds an op. The multiplicand laps take 4,700 more points at
+code 4, about 25 a cell edge. Solver settings cannot close the gap:
+
+| Setting of the op | `out` (ns) | CPU (s) |
+|---|---|---|
+| reltol 1e-4, trtol 1 (the converged setting) | 30.639 | 725 |
+| reltol 1e-4, `set xtrtol=7` | 29.211 | 437 |
+| reltol 3e-5, `set xtrtol=7` | 30.628 | 612 |
+| reltol 1e-4, `.option bypass=1` | no `out` pulse | 423 |
+
+These are single-thread runs of the `mac_one` deck above, run alone or two at a time. A cheaper op
+has to come from fewer transistors and fewer switching events, which is part of the rebuild of the
+cells.
 
 How to run
 ----------
