@@ -5,7 +5,7 @@ VENV   = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv lint test mac convergence signoff clean
+.PHONY: all cosim venv lint test sequencer-bench mac convergence signoff clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ lint:
 # measurement code against pulses of known width
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer alone on Icarus Verilog, around behavioural stand-ins of the blocks
+sequencer-bench:
+	sh tests/logic/run_sequencer_bench.sh
 
 # one MAC of 8 ns by code 4 at tt, on the schematic
 mac: cosim venv

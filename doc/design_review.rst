@@ -29,7 +29,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Edge-set trigger flop cleared by the head. Laps are self-timed by the register output, and
        ``lap_req`` depends on the head count, which settles a band width before the tail leaves.
-     - ``two_mac`` pair 2 at every corner. ``logic_bench`` not built yet (sequencer bench).
+     - ``two_mac`` pair 2 at every corner. ``sequencer_bench`` (project row) checks the lap
+       requests and copy widths of every op. ``logic_bench`` not built yet (model).
    * - 3
      - ``busy`` rejects the second pulse of an op, and a second ``t1`` in the synchronizer window is
        written with no flag.
@@ -38,7 +39,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
        when both are in. ``busy`` stays high, and the inputs closed, for the clock in which the
        flags are cleared after an op, so the next op's pulses never meet the clear.
      - ``modes`` row, cases 6 (repeated ``t1``) and 7 (``t2`` 500 ns after ``t1``), the second op
-       of ``mac_pair``
+       of ``mac_pair``. ``sequencer_bench`` cases 2 (back-to-back ops) and 4 (repeats before
+       ``t2``, during the laps and in the op's last clock)
    * - 4
      - A 2 ns band dies in the slow accumulator cells.
      - serious
@@ -50,7 +52,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Gate table. X's write gate closes before the multiplicand flush, and ``out`` is open only while
        Y is read back.
-     - ``modes`` row, cases 1 (``clear``) and 2 (code 0)
+     - ``modes`` row, cases 1 (``clear``) and 2 (code 0). ``sequencer_bench`` cases 5 (code 0)
+       and 7 (``clear``)
    * - 6
      - The sequencer breaks the power limit.
      - serious
@@ -60,12 +63,13 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - ``t2`` near a bin edge splits a binary count, and a long ``t2`` wraps the counter.
      - serious
      - Gray-code count that holds at 5, clipped to 4 with ``overflow``.
-     - ``modes`` row, cases 3 (code above 4) and 4 (bin edge). ``logic_bench`` not built yet.
+     - ``modes`` row, cases 3 (code above 4) and 4 (bin edge). ``sequencer_bench`` case 6 (code
+       above 4). ``logic_bench`` not built yet (model).
    * - 8
      - Wake-up and flush do not fit inside ``busy``.
      - serious
      - Wake-up boost in the bias tree. ``busy`` stays high through the wake time and the flushes.
-     - ``wake`` row, ``modes`` row case 8
+     - ``wake`` row, ``modes`` row case 8, ``sequencer_bench`` case 8 (power-down and wake)
    * - 9
      - Mismatch grows with the laps, about 16 % sigma with small starving devices.
      - serious

@@ -211,3 +211,13 @@ core by default, which cost a third more CPU for the same run. The benches now r
 Loosening trtol moved ``out`` by 1.4 ns, and device bypass lost the ``out`` pulse
 (``doc/convergence.rst``), so the rest of the saving has to come from a circuit with fewer devices
 and fewer switching events.
+
+Repeat lost in the op's last clock
+----------------------------------
+
+The sequencer's Icarus bench (``make sequencer-bench``) sent a second ``t1`` that ended after
+``y_flush`` fell but before ``busy`` did. ``overflow`` stayed low and the pulse was not taken as a
+new op either, so it vanished. The repeat flops shared the flags' asynchronous clear, which holds
+them in reset for the whole clock of ``flag_clear``. A rejected pulse now toggles a flop of its
+own that only ``rst_n`` resets, the clocked side raises ``overflow`` once for each toggle it has
+not seen, and ``busy`` stays high until it has. The bench's nine cases pass after the fix.

@@ -58,7 +58,7 @@ module sahmac_sequencer #(
     logic       ready;
 
     // input-accept flags
-    logic t1_flag, t1_repeat, t2_flag, t2_repeat;
+    logic t1_flag, t2_flag;
 
     // flag_clear holds the flags clear for a whole clock, so the inputs stay closed until it
     // falls and busy covers it.
@@ -66,22 +66,37 @@ module sahmac_sequencer #(
     assign write_open = ready && !t1_flag;
 
     always_ff @(negedge t1 or posedge flag_clear)
-        if (flag_clear) begin
-            t1_flag   <= 1'b0;
-            t1_repeat <= 1'b0;
-        end else if (write_open)
-            t1_flag   <= 1'b1;
-        else
-            t1_repeat <= 1'b1;
+        if (flag_clear)
+            t1_flag <= 1'b0;
+        else if (write_open)
+            t1_flag <= 1'b1;
 
     always_ff @(negedge t2 or posedge flag_clear)
-        if (flag_clear) begin
-            t2_flag   <= 1'b0;
-            t2_repeat <= 1'b0;
-        end else if (ready && !t2_flag)
-            t2_flag   <= 1'b1;
-        else
-            t2_repeat <= 1'b1;
+        if (flag_clear)
+            t2_flag <= 1'b0;
+        else if (ready && !t2_flag)
+            t2_flag <= 1'b1;
+
+    // rejected pulses
+    // A pulse that ends while its input is closed toggles a reject flop, which only rst_n
+    // resets, so a pulse that ends while the flags are held clear is still seen. The clocked
+    // side raises overflow once for every toggle it has not seen yet.
+    logic t1_reject, t2_reject, t1_reject_seen, t2_reject_seen, reject_open, reject_pending;
+    logic repeated;
+
+    assign reject_open = (t1_reject != t1_reject_seen) || (t2_reject != t2_reject_seen);
+
+    always_ff @(negedge t1 or negedge rst_n)
+        if (!rst_n)
+            t1_reject <= 1'b0;
+        else if (!write_open)
+            t1_reject <= !t1_reject;
+
+    always_ff @(negedge t2 or negedge rst_n)
+        if (!rst_n)
+            t2_reject <= 1'b0;
+        else if (!(ready && !t2_flag))
+            t2_reject <= !t2_reject;
 
     // ring count, Gray code, stops at 5
     logic [2:0] gray;
@@ -133,7 +148,7 @@ module sahmac_sequencer #(
     // synchronized pd, because pd_seen settles one clock before the state can see it.
     assign gate_enable = (state != IDLE && state != POWER_DOWN) || t1_flag || t2_flag
                          || (pd != pd_seen) || (pd_seen != (state == POWER_DOWN))
-                         || flag_clear || !rst_n;
+                         || flag_clear || !rst_n || reject_open;
 
     always_latch
         if (!clk)
@@ -145,7 +160,7 @@ module sahmac_sequencer #(
     // flag_clear resets the flags asynchronously and these stages synchronously, on purpose
     /* verilator lint_off SYNCASYNCNET */
     logic [1:0] t1_sync, t2_sync, pd_sync, m_sync, x_sync, y_sync;
-    logic [1:0] done_sync;
+    logic [1:0] done_sync, t1_reject_sync, t2_reject_sync;
     logic       laps_done;
 
     assign laps_done = (tails >= code);
@@ -159,6 +174,8 @@ module sahmac_sequencer #(
             x_sync    <= 2'b00;
             y_sync    <= 2'b00;
             done_sync <= 2'b00;
+            t1_reject_sync <= 2'b00;
+            t2_reject_sync <= 2'b00;
         end else if (flag_clear) begin
             // the flags were just cleared, so drop what is still in flight
             t1_sync   <= 2'b00;
@@ -168,6 +185,8 @@ module sahmac_sequencer #(
             m_sync    <= {m_sync[0], m_out};
             x_sync    <= {x_sync[0], x_full};
             y_sync    <= {y_sync[0], y_full};
+            t1_reject_sync <= {t1_reject_sync[0], t1_reject};
+            t2_reject_sync <= {t2_reject_sync[0], t2_reject};
         end else begin
             t1_sync   <= {t1_sync[0], t1_flag};
             t2_sync   <= {t2_sync[0], t2_flag};
@@ -176,11 +195,15 @@ module sahmac_sequencer #(
             x_sync    <= {x_sync[0], x_full};
             y_sync    <= {y_sync[0], y_full};
             done_sync <= {done_sync[0], laps_done};
+            t1_reject_sync <= {t1_reject_sync[0], t1_reject};
+            t2_reject_sync <= {t2_reject_sync[0], t2_reject};
         end
 
     /* verilator lint_on SYNCASYNCNET */
 
     assign pd_seen = pd_sync[1];
+    assign reject_pending = (t1_reject_sync[1] != t1_reject_seen)
+                            || (t2_reject_sync[1] != t2_reject_seen);
 
     // step sequence
     logic clear_op;
@@ -194,6 +217,9 @@ module sahmac_sequencer #(
             code         <= 3'd0;
             overflow     <= 1'b0;
             clear_op     <= 1'b0;
+            repeated     <= 1'b0;
+            t1_reject_seen <= 1'b0;
+            t2_reject_seen <= 1'b0;
         end else begin
             flag_clear <= 1'b0;
             timer      <= timer + 7'd1;
@@ -233,8 +259,9 @@ module sahmac_sequencer #(
                         endcase
                         if (clear_op)
                             overflow <= 1'b0;
-                        if (gray == 3'b111 || t1_repeat || t2_repeat || m_sync[1])
+                        if (gray == 3'b111 || repeated || m_sync[1])
                             overflow <= 1'b1;
+                        repeated <= 1'b0;
                         timer <= '0;
                         if (clear_op)
                             state <= CLEAR_X;
@@ -285,8 +312,6 @@ module sahmac_sequencer #(
 
                     Y_FLUSH:
                         if ((!y_sync[1] && mflush_timer == 0) || timer == WATCHDOG_CLOCKS) begin
-                            if (t1_repeat || t2_repeat)
-                                overflow <= 1'b1;
                             state      <= IDLE;
                             flag_clear <= 1'b1;
                         end
@@ -318,6 +343,15 @@ module sahmac_sequencer #(
                     default:
                         state <= IDLE;
                 endcase
+
+            // A repeat seen before the op starts must outlast the clear at CAPTURE.
+            if (reject_pending) begin
+                t1_reject_seen <= t1_reject_sync[1];
+                t2_reject_seen <= t2_reject_sync[1];
+                overflow       <= 1'b1;
+                if (state == WAIT)
+                    repeated <= 1'b1;
+            end
         end
 
     // gate table
@@ -332,6 +366,7 @@ module sahmac_sequencer #(
     assign out_gate = (state == Y_READ);
     assign y_flush  = (state == Y_FLUSH) || (state == FLUSH_ALL);
 
-    assign busy = (state != IDLE) || t1_flag || t2_flag || flag_clear;
+    // busy stays up until a pulse rejected in the op's last clock has raised overflow
+    assign busy = (state != IDLE) || t1_flag || t2_flag || flag_clear || reject_open;
 
 endmodule

@@ -52,6 +52,7 @@ not built yet.
 | `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
 | `modes` (project row), eight cases at `tt` | no failed check | 4 of 8 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge) | CI, `mac_modes` |
 | `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | no `out` pulse | CI, `mac_one` |
+| `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | `signoff sim`, `sequencer_bench` |
 | `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 4.62 %, met | CI, `mac_one` |
 | Ring period, from the calibration transient | 8 ns (budget) | 5.82 ns `tt`, 10.64 ns `ss_cold`, 5.67 ns `ff_hot` | CI, `mac_one` |
 | Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block`, first cut at the default tolerance |
@@ -77,15 +78,16 @@ because only the op's figures are timing figures.
 CPU time
 --------
 
-One `mac_one` run (8 ns by code 4, `tt`) alone on one thread takes 725 CPU-seconds: 70 s to set
-up the netlist and 660 s for its two transients, which make 62,600 Newton iterations over 15,100
-time points (10,600 accepted). Loading the devices takes 497 s of that, 7.9 ms an iteration, and
+One `mac_one` run (8 ns by code 4, `tt`) alone on one thread takes 725 CPU-seconds: 70 s to set up
+the netlist and 660 s for its two transients, which make 62,600 Newton iterations over 15,100 time
+points (10,600 accepted). Loading the devices takes 497 s of that, 7.9 ms an iteration, and
 factoring the matrix 72 s (`.option acct`, run by hand on the deck of a `signoff sim` run). The
-setup is this long because ngspice expands every kit transistor with its own copy of the 48
-binned models of its subcircuit, about 1 MB an instance, and the setup grows faster than the
-number of instances (1 s for 100 and 6 s for 400 in a deck of transistors alone). With ngspice's default of one thread a core the same run took 972
-CPU-seconds for 604 s of wall time, so the benches now set `num_threads=1`, which leaves every
-figure as it was (the same iterations and the same `out` to the femtosecond).
+setup is this long because ngspice expands every kit transistor with its own copy of the 48 binned
+models of its subcircuit, about 1 MB an instance, and the setup grows faster than the number of
+instances (1 s for 100 and 6 s for 400 in a deck of transistors alone). With ngspice's default of
+one thread a core the same run took 972 CPU-seconds for 604 s of wall time, so the benches now set
+`num_threads=1`, which leaves every figure as it was (the same iterations and the same `out` to the
+femtosecond).
 
 Scaled by the time points of the CI run at 56696c5 (70 s of setup a run and 62 ms an accepted time
 point), the benches take about 630 CPU-minutes: 365 for the 32 `mac_one` runs, 117 for the six
@@ -110,6 +112,15 @@ These are single-thread runs of the `mac_one` deck above, run alone or two at a 
 has to come from fewer transistors and fewer switching events, which is part of the rebuild of the
 cells.
 
+Planted faults
+--------------
+
+Two faults are planted in copies of the project by `signoff run`, and each must fail its row. In
+`tests/faults/conditioner_pfet_length.patch` the edge conditioner's output pfet has its width
+entered as its length, which makes `function_typical` miss. In
+`tests/faults/sequencer_gray_decode.patch` the sequencer decodes two ring edges as code 3 and
+three as code 2, which `sequencer_bench` catches.
+
 How to run
 ----------
 
@@ -127,12 +138,14 @@ This runs the tests of the measurement code:
 make test
 ```
 
-`make convergence` reruns the solver study of that MAC at other tolerances and steps.
+`make convergence` reruns the solver study of that MAC at other tolerances and steps, and
+`make sequencer-bench` runs the sequencer's Icarus testbench, whose stand-ins of the blocks are
+behavioural shift registers and a ring of fixed period.
 
 CI (`.ci/run`) runs `make test`, builds everything from source and then `signoff run` on every
 configuration in `signoff/`.
 
-The project needs ngspice 45 with KLU, Verilator, g++, make, Python 3 with numpy, scipy,
+The project needs ngspice 45 with KLU, Verilator, Icarus Verilog, g++, make, Python 3 with numpy, scipy,
 matplotlib and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
 this workplace. Only a run whose last line is SIGNOFF PASS is signed off. Until then `signoff run`
 ends in SIGNOFF OPEN, and what is not met yet is listed, with its reason, in `signoff/pending`.
@@ -147,5 +160,5 @@ Layout
 | `benches/` | Decks and command benches, with `blocks/` for the block benches |
 | `sahmac/` | Measurement code (edge times, pulse widths, errors), the deck writer of the command benches and the convergence study |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the sequencer's Icarus testbench in `tests/logic/` |
 | `doc/` | Design review table, the log of design failures and the solver convergence study |
