@@ -88,6 +88,12 @@ def build_case(first, period):
         t2 = [(second + T2_DELAY, centre(2))]
         expect = {"out": 8e-9, "code": 2, "overflow": 0, "wake": wake, "busy_until": wake + 1e-6}
         stop = second + 2.2e-6
+    elif case == 9:  # a full Y on an empty sum gives no out pulse
+        t1 = [(START, 4e-9)]
+        t2 = [(START + T2_DELAY, first / 2)]
+        clear = [(START - 20e-9, 120e-9)]
+        expect = {"out": 0.0, "code": 0, "overflow": 0}
+        stop = START + 2.2e-6
     else:
         raise ValueError(f"no case {case}")
 
@@ -125,7 +131,9 @@ def main():
     if overflow != expect["overflow"]:
         misses.append(f"overflow {overflow}, expected {expect['overflow']}")
     target = expect["out"] if expect["out"] is not None else 4e-9 * code
-    if abs(width - target) > TOLERANCE * target:
+    if target == 0.0 and width > 0.0:
+        misses.append(f"out {width * 1e9:.3f} ns, expected no pulse")
+    elif abs(width - target) > TOLERANCE * target:
         misses.append(f"out {width * 1e9:.3f} ns, expected {target * 1e9:.3f} ns")
     if "dropped_by" in expect and not any(START < fall < expect["dropped_by"] for fall in falls):
         misses.append("the op with no t2 was not dropped in time")

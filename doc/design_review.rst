@@ -228,4 +228,4 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - A full Y on an empty sum gives a runt on ``out``.
      - minor
      - Y's read is gated by the level of its full flag.
-     - Not built yet (a ``mac_modes`` case)
+     - ``modes`` row case 9 (``clear`` with code 0 on an empty sum, no ``out`` pulse)
