@@ -142,14 +142,17 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Skewed cells whose input span is at most 1 ns at the slowest crossing.
      - Not built yet (skewed cells, ``mult_block`` at every corner and crossing, ``single_mac`` at 2
-       ns)
+       ns). A ramp-node skewed line lost the 2 ns band, see "Ramp-node skewed multiplicand cell"
+       in ``doc/failures.rst``.
    * - 20
      - Accumulator write error of 0 to 1.2 ns, because the held edge leaves the next cell's input
        devices half on (+6.1 % at 12 ns by code 1).
      - serious
      - One ramp node per cell, restored to the rails before it drives anything, with the hold switches
        below the starver's cascode.
-     - Not built yet (rebuilt cell, ``acc_block`` write-error row at every corner)
+     - Not built yet (rebuilt cell, ``acc_block`` write-error row at every corner). A first attempt
+       stored more than the current cell, see "Ramp-node accumulator cell, first attempt" in
+       ``doc/failures.rst``.
    * - 21
      - Cell delays spread fivefold over the corners from one fixed reference.
      - serious

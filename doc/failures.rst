@@ -221,3 +221,43 @@ new op either, so it vanished. The repeat flops shared the flags' asynchronous c
 them in reset for the whole clock of ``flag_clear``. A rejected pulse now toggles a flop of its
 own that only ``rst_n`` resets, the clocked side raises ``overflow`` once for each toggle it has
 not seen, and ``busy`` stays high until it has. The bench's nine cases pass after the fix.
+
+Ramp-node accumulator cell, first attempt
+-----------------------------------------
+
+The accumulator cell still stores 1.16 to 1.44 ns too much for one held edge at ``tt`` (eight stop
+positions across one cell, a 50 ns hold and a second write of 4 ns), against a budget of 20 ps.
+We tried the cell of the plan: the state on one ramp node with a MIM capacitor, a starver of 16
+unit devices under an nfet cascode, the data and hold switches between the cascode and the
+starver, and a restoring inverter pair. It was worse. On the same block testbench it stored 1.8
+to 3.8 ns too much at ``tt``, 1.4 to 4.2 ns at ``ss_cold`` and 2.5 to 3.4 ns at ``ff_hot``, and
+a single 44 ns write with no hold gave +1.58 ns against +0.31 ns for the current cell. Whenever
+the current stops, the starver pulls its own drain into deep triode, and the ramp refills that
+charge through the cascode at every start and every resume. The drain took about 2 ns of a 4 to 5
+ns cell to recover, and the charge does not scale down with the cell current. A pfet cascode bias
+that stayed in range at every corner was not found either, so the rising cells ran 14 % slow at
+``ss_cold``. These figures come from a block testbench of 32 cells run outside the project at
+reltol 1e-5 (halving the tolerance and the step moved the write errors by at most 10 ps), which
+is not committed. The cell stays as it is, and a starver whose drain is held while the cell is
+idle is the next thing to try.
+
+Ramp-node skewed multiplicand cell
+----------------------------------
+
+This was the third try at a skewed line. Each cell kept its state on a ramp node with a MIM
+capacitor and a restoring inverter pair, and the node was driven by two starved paths under
+cascodes: a side path of 7 unit devices, opened by the cell two back, and a main path of 13,
+opened once the cell before had switched too, so the crossing fell at a weighted mean of the two
+input times. A line of 24 such cells (16 MOS a cell) had a full scale of 18.0 ns at ``tt``, 24.8
+ns at ``ss_cold`` and 15.3 ns at ``ff_hot``, so the corner spread was already outside its budget
+at ``ss_cold``. It lost the 2 ns band in the first lap at every corner, carried the 12 ns band
+through four laps only at ``ss_cold``, and at ``tt`` lost every band of 4.5 ns or less. One held
+edge was off by -262 to -807 ps over ten stop positions at ``tt``, against -309 to -704 ps for a
+plain line of the same delay. After a hold the first cell took about 1.5 ns to switch for a head
+and 0.4 ns for a tail, so a 2 ns band barely reached the third cell, and at the lap the tail
+reached that cell's side input first and erased the band. An open pfet path also left its
+starver drains at the supply, about 0.5 V from where they work, so the ramp jumped when the path
+turned on. These figures come from a block testbench of the line run outside the project at
+reltol 1e-4 with a 100 ps maximum step and no convergence run, which is not committed. As with
+the accumulator cell, the starver drains must be kept near their working level while a path is
+off. The line keeps its plain cells, and ``multiplicand_line_skewed`` stays pending.
