@@ -58,12 +58,13 @@ module sahmac_sequencer #(
     logic       ready;
 
     // input-accept flags
-    logic t1_flag, t2_flag;
+    logic t1_flag, t2_flag, t2_open;
 
     // flag_clear holds the flags clear for a whole clock, so the inputs stay closed until it
     // falls and busy covers it.
     assign ready      = ((state == IDLE) || (state == WAIT)) && !flag_clear;
     assign write_open = ready && !t1_flag;
+    assign t2_open    = ready && !t2_flag;
 
     always_ff @(negedge t1 or posedge flag_clear)
         if (flag_clear)
@@ -74,7 +75,7 @@ module sahmac_sequencer #(
     always_ff @(negedge t2 or posedge flag_clear)
         if (flag_clear)
             t2_flag <= 1'b0;
-        else if (ready && !t2_flag)
+        else if (t2_open)
             t2_flag <= 1'b1;
 
     // rejected pulses
@@ -95,7 +96,7 @@ module sahmac_sequencer #(
     always_ff @(negedge t2 or negedge rst_n)
         if (!rst_n)
             t2_reject <= 1'b0;
-        else if (!(ready && !t2_flag))
+        else if (!t2_open)
             t2_reject <= !t2_reject;
 
     // ring count, Gray code, stops at 5
@@ -118,7 +119,7 @@ module sahmac_sequencer #(
     // bit changes on the way in, so the decode cannot glitch.
     assign stop = (gray == 3'b111);
 
-    assign ring_run = ready && !t2_flag && !stop;
+    assign ring_run = t2_open && !stop;
 
     // self-timed laps
     // Heads are counted on the rising edge of m_out and tails on its falling edge. lap_req
@@ -174,8 +175,6 @@ module sahmac_sequencer #(
             x_sync    <= 2'b00;
             y_sync    <= 2'b00;
             done_sync <= 2'b00;
-            t1_reject_sync <= 2'b00;
-            t2_reject_sync <= 2'b00;
         end else if (flag_clear) begin
             // the flags were just cleared, so drop what is still in flight
             t1_sync   <= 2'b00;
@@ -185,8 +184,6 @@ module sahmac_sequencer #(
             m_sync    <= {m_sync[0], m_out};
             x_sync    <= {x_sync[0], x_full};
             y_sync    <= {y_sync[0], y_full};
-            t1_reject_sync <= {t1_reject_sync[0], t1_reject};
-            t2_reject_sync <= {t2_reject_sync[0], t2_reject};
         end else begin
             t1_sync   <= {t1_sync[0], t1_flag};
             t2_sync   <= {t2_sync[0], t2_flag};
@@ -195,11 +192,18 @@ module sahmac_sequencer #(
             x_sync    <= {x_sync[0], x_full};
             y_sync    <= {y_sync[0], y_full};
             done_sync <= {done_sync[0], laps_done};
-            t1_reject_sync <= {t1_reject_sync[0], t1_reject};
-            t2_reject_sync <= {t2_reject_sync[0], t2_reject};
         end
 
     /* verilator lint_on SYNCASYNCNET */
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            t1_reject_sync <= 2'b00;
+            t2_reject_sync <= 2'b00;
+        end else begin
+            t1_reject_sync <= {t1_reject_sync[0], t1_reject};
+            t2_reject_sync <= {t2_reject_sync[0], t2_reject};
+        end
 
     assign pd_seen = pd_sync[1];
     assign reject_pending = (t1_reject_sync[1] != t1_reject_seen)

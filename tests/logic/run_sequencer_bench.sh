@@ -1,5 +1,5 @@
 #!/bin/sh
-# Builds and runs the sequencer testbench in build/seqbench. Arguments go to vvp (+verbose, +vcd).
+# Builds and runs the sequencer testbench in its run folder. Arguments go to vvp (+verbose, +vcd).
 set -u
 
 for tool in iverilog vvp; do
@@ -9,7 +9,6 @@ for tool in iverilog vvp; do
     fi
 done
 
-root=$(pwd)
 run=${SIGNOFF_DIR:-build/seqbench}
 mkdir -p "$run"
 
