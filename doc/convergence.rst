@@ -144,4 +144,91 @@ converged setting therefore stays as it is. The same deck run with ngspice's def
 device-load thread a core made exactly the same iterations and gave the same ``out``, at 972
 CPU-seconds.
 
+Where the sensitivity comes from
+--------------------------------
+
+To find what the figure is sensitive to, we reran the same ``mac_one`` deck (8 ns by code 4,
+``tt``) by hand with more nodes saved: the multiplicand register's output ``m_out`` (one pulse a
+lap), X's read pulse, and the restored output of every multiplicand cell. The settings apply to
+the op's transient. These runs were made four to six at a time on eight cores, so their CPU times
+include that sharing, and each CPU time covers the whole ngspice run with its setup and
+calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting of the op
+     - Accepted time points
+     - ``m_out``, laps 1 to 4 (ns)
+     - X read (ns)
+     - ``out`` (ns)
+     - CPU (s)
+   * - reltol 1e-4, trtol 1
+     - 9,800
+     - 7.091, 7.121, 7.139, 7.148
+     - 113.281
+     - 30.642
+     - 659
+   * - reltol 1e-3, trtol 1
+     - 3,670
+     - 6.598, 6.610, 6.650, 6.699
+     - 115.123
+     - 29.126
+     - 352
+   * - reltol 1e-4, ``set xtrtol=7``
+     - 4,514
+     - 6.659, 6.665, 6.686, 6.673
+     - 114.881
+     - 29.159
+     - 415
+   * - reltol 1e-3, ``set xtrtol=7``
+     - 1,255
+     - 7.325, 6.924, 6.897, 6.917
+     - 116.037
+     - 31.404
+     - 209
+   * - reltol 1e-4, gear
+     - 13,618
+     - 7.052, 7.089, 7.108, 7.118
+     - 113.513
+     - 30.588
+     - 800
+   * - reltol 1e-3, gear
+     - 5,630
+     - 6.651, 6.727, 6.786, 6.870
+     - 114.666
+     - 29.735
+     - 461
+
+Almost all of the spread of ``out`` is already in the multiplicand band. An 8 ns T1 leaves the line
+as a 7.1 ns band at the converged setting and as a 6.6 to 6.7 ns band at the looser ones, and X's
+read moves by the difference of four bands. Gear integration does not help: at reltol 1e-4 it lands
+54 ps from the trapezoidal answer with 40 % more time points, and at 1e-3 it is 0.9 ns short.
+
+The cell outputs show where the band changes. After the write the head stands at the boundary of
+cells 10 and 11. At every stop between laps the band loses about 0.37 ns at the cell that holds the
+head, and it regains about the same at the line's entrance, so a lap adds only 10 to 30 ps. The
+write loses about 0.9 ns once. The two tolerances differ by 0.45 to 0.5 ns in every cell from the
+first lap on, and the difference does not grow over the laps. It arises at the write and the first
+resume: at reltol 1e-3 the output of cell 10 had switched before the 100 ns hold and at 1e-4 it had
+not. We read this as a steep dependence on the stop position rather than an integration error. A
+head held at a cell boundary leaves its first inverter's output between the rails (in
+``mult_block`` it drifted from 0.79 to 0.58 V during a 3 ns hold), which half opens the next cell's
+switch and drain reset devices, and the node between each enable device and its switch is kicked
+0.38 V below ground by the enable edge. What the resume does then depends steeply on where the head
+stopped, and the solver only picks a different point on that curve.
+
+The block benches, run by hand at ``tt`` on the header that ``signoff sim`` writes and with the
+deck's own tolerance replaced, show the same. ``acc_block``'s two-write case moves by 0.8 ns between
+reltol 1e-3 and 1e-4 and ``mult_block``'s fourth copy by 0.65 ns, while 1e-4 and 1e-5 agree within
+16 ps in both.
+
+The clock is the other large cost. With trtol 1, every edge of the 50 MHz host clock takes about 25
+accepted time points even while the macro is idle (about 130 in each idle 50 ns), which is a third
+of an op's time points. At ``set xtrtol=7`` the same idle 50 ns takes 10 points. At reltol 1e-3 and
+``set xtrtol=7`` the whole run, with its setup and calibration, took 209 CPU-seconds, close to the
+budget of 3 CPU-minutes an op. A circuit whose figures do not depend on where an edge stops should
+therefore also converge at those settings, and that is what the rebuilt cells are held to: their
+block figures must agree within 10 ps at reltol 1e-3 and 1e-4.
+
 The study is rerun with ``make convergence``, which writes its runs to ``build/convergence``.

@@ -81,7 +81,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - Runs end when the op is done, the ring is calibrated in the op's own run, idle stretches use
        a large TMAX, and every ngspice run loads its devices on one thread.
      - CPU time of each bench in the README. Still open: the benches take about 630 CPU-minutes
-       against 180, since the setup, the clock edges and the laps alone exceed 3 minutes an op.
+       against 180, since the setup, the clock edges and the laps alone exceed 3 minutes an op. At
+       reltol 1e-3 and ``set xtrtol=7`` an op takes 209 CPU-seconds, so the rebuilt cells are held
+       to figures that agree at those settings (``doc/convergence.rst``).
    * - 11
      - The drawn line gets no DRC or LVS.
      - serious
@@ -182,8 +184,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Every bench runs at reltol 1e-4, where halving the tolerance and the step moves ``out`` by 3
        ps.
-     - Convergence study of ``mac_one`` in ``doc/convergence.rst`` (``make convergence``). A drift row
-       on a short bench is not built yet.
+     - Convergence study of ``mac_one`` in ``doc/convergence.rst`` (``make convergence``), with the
+       hand runs that place the spread in the multiplicand band at the write. A drift row on a short
+       bench is not built yet.
    * - 26
      - The bias core's 1 by 1 um devices run in weak inversion, and one sample moved the ring period
        from 5.86 to 7.33 ns.

@@ -109,9 +109,13 @@ code 4, about 25 a cell edge. Solver settings cannot close the gap:
 | reltol 3e-5, `set xtrtol=7` | 30.628 | 612 |
 | reltol 1e-4, `.option bypass=1` | no `out` pulse | 423 |
 
-These are single-thread runs of the `mac_one` deck above, run alone or two at a time. A cheaper op
-has to come from fewer transistors and fewer switching events, which is part of the rebuild of the
-cells.
+These are single-thread runs of the `mac_one` deck above, run alone or two at a time. The spread
+comes from the cells, not from the solver (doc/convergence.rst, "Where the sensitivity comes
+from"): the multiplicand band already differs by 0.5 ns between the tolerances, because the head
+held after the write sits at a cell boundary, where the resume depends steeply on the stop position.
+At reltol 1e-3 and `set xtrtol=7` the same run took 209 CPU-seconds with its setup, and an idle
+clock edge costs 2 time points instead of 25, so an op near the budget needs cells whose figures
+agree at those settings. That is the target of the rebuilt cells, held at block level first.
 
 Planted faults
 --------------
