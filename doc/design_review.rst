@@ -93,7 +93,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - Delay extremes lie at the crossings of process, supply and temperature.
      - minor
      - Full scales, flush counts and watchdogs are budgeted at both crossings.
-     - ``crossing_gap`` row at ff, 1.62 V, 85 C. Other crossing runs not made yet.
+     - ``crossing_gap`` row at ff, 1.62 V, 85 C, and one run of each block bench at both supply
+       crossings and both passive crossings on the present cells (``doc/crossing_runs.rst``). For
+       these cells the passive corners, not the supply crossings, give the extremes.
    * - 13
      - Data and enable race at the end of a lap.
      - minor
@@ -153,7 +155,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - One ramp node per cell, restored to the rails before it drives anything, with the hold switches
        below the starver's cascode.
      - Not built yet (rebuilt cell, ``acc_block`` write-error row at every corner). A first attempt
-       stored more than the current cell, see "Ramp-node accumulator cell, first attempt" in
+       stored more than the current cell, and a steered cell whose starver drain stays still in a
+       hold came within 45 ps in mid-cell but was off by up to 440 ps near the handover between
+       cells, see "Ramp-node accumulator cell, first attempt" and "Steered accumulator cell" in
        ``doc/failures.rst``.
    * - 21
      - Cell delays spread fivefold over the corners from one fixed reference.

@@ -151,10 +151,14 @@ Timing figures that follow the solver
 -------------------------------------
 
 The same ``mac_one`` deck gave 29.10 ns at reltol 1e-3 and 30.65 ns at 1e-4, and the first cut's
-committed 0.59 % (31.81 ns) was a default-tolerance figure too. Which node carries the error has
-not been isolated. The study in ``doc/convergence.rst`` showed that reltol 1e-4 is converged to a
-few picoseconds while the maximum step hardly matters, so every bench now runs at 1e-4. It costs
-about twice the CPU time of the default.
+committed 0.59 % (31.81 ns) was a default-tolerance figure too. The study in
+``doc/convergence.rst`` showed that reltol 1e-4 is converged to a few picoseconds while the maximum
+step hardly matters, so every bench now runs at 1e-4. It costs about twice the CPU time of the
+default. Later hand runs with every multiplicand cell's output saved placed the error in the
+multiplicand band, which is 0.5 ns narrower at 1e-3 from the first lap on. After the write the head
+is held at a cell boundary, where the resume depends steeply on the stop position, and the two
+tolerances left it on either side of that boundary. The cause is in the cell, so the fix belongs to
+the rebuilt cells, whose block figures must agree at reltol 1e-3 and 1e-4.
 
 Ring calibrated on another netlist
 ----------------------------------
@@ -261,3 +265,53 @@ turned on. These figures come from a block testbench of the line run outside the
 reltol 1e-4 with a 100 ps maximum step and no convergence run, which is not committed. As with
 the accumulator cell, the starver drains must be kept near their working level while a path is
 off. The line keeps its plain cells, and ``multiplicand_line_skewed`` stays pending.
+
+Steered accumulator cell
+------------------------
+
+The third accumulator cell kept its starver drain at its working level through a hold. Every cell
+has the same polarity: its input falls, a pfet starver of 8 by 0.5 um charges a MIM ramp through
+a switch, and one ratioed inverter (threshold near 0.63 V) restores the ramp and drives the next
+cell. While the enable is low the starver current flows through a copy of the switch into a dump
+branch to ground, which a device on the cell's own output cuts once the cell has switched, so only
+the cell that holds the edge draws current. The steering node then stays within 9 mV of its
+running level at every corner, and the cell needs 8 MOS, as many as the current one.
+
+It still missed the 20 ps budget. At ``tt`` and reltol 1e-4 eight stops across one cell gave write
+errors of -374 to +192 ps, and at ``ss_cold`` up to +1.68 ns. With a fixed ``vbp`` instead of the
+bias leg, stops in mid-cell came within 14 to 45 ps of the enable width at the line, but stops
+within about 1 ns of the handover between two cells were off by -440 to +156 ps. A cell that has
+just started still passes the charge of its starver's drain into its ramp over about 1 ns, and a
+hold inside that window sends the rest into the dump, while the restoring inverter of a held cell
+keeps moving and lets the next cell start through its own dump. A held cell also pulled
+``vbp_accx`` down by about 1.8 mV, and the leg took about 100 ns to recover, so the read after a
+hold ran at another speed, and an edge held 10 us at ``ff_hot`` moved 1.82 ns on the bias tree
+against 15 ps on a fixed ``vbp``. The figures did not settle with the solver either: reltol 1e-3
+at trtol 7 moved the full scale by 8.5 ns, and 1e-4 against 1e-5 still moved the errors by 18 to 58
+ps. The full scale spread +48 % and -29 % over the corners. The data latch of the current
+register leaves the first cell dumping in a flushed line (4.1 uA), and a latch that avoids it
+made every write 0.25 to 1.1 ns short. These figures come from a block testbench of 32 cells run
+outside the project at ``tt``, ``ss_cold`` and ``ff_hot`` on one thread with a 1 ns maximum step,
+which is not committed. Steering keeps the drain still, but the start of a cell and the bias leg
+behind it still depend on the hold, so the cell stays as it is.
+
+Steered multiplicand cell
+-------------------------
+
+We tried the same steering in the plain multiplicand cell, so that a held head would keep its
+starver drains at their working level, and then a version with a cascode on each side and a copy
+of it in the dump. Both were worse than the present cell in ``mult_block`` at ``tt`` (reltol 1e-4,
+the band held 100 ns after the write). The steered line had 18 MOS a cell and a full scale of 21.5
+ns, wrote 4 ns bands within 13 ps but gave copies of an 8 ns band from -189 to +529 ps and of a 12
+ns band from -745 to -335 ps off, and over eight stops across one cell its write error ran from
+-189 to -1,578 ps. Its fourth 8 ns copy moved from 9.31 to 8.24 ns between reltol 1e-3 and 1e-5.
+At ``ss_cold`` its copies were 11.7 to 14.2 ns and at ``ff_hot`` 2.4 ns. The cascoded line (22 MOS
+a cell, with cascode gate voltages from the bench because the bias tree has none) agreed within
+21 ps over the tolerances, but every held edge came out 70 to 400 ps early, and its bands drifted
+towards about 8.17 ns over the laps whatever T1 was, so the line forgot the multiplicand. No line
+kept a 2 ns band. The reason is in the cell: the drain of a running starver has no working level to
+hold, since every transition starts with a charge-sharing jump from the rail that sets most of the
+delay (a cell started without it took about 3 ns against 0.8 ns), and the enable device above the
+drain leaves saturation over the last part of the ramp. These figures come from block testbenches
+run outside the project, which are not committed. The line keeps its plain cells. A cell whose
+delay is the ramp alone, with no jump, has to come first, and steering can only help after that.

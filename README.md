@@ -33,7 +33,7 @@ Results
 -------
 
 Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 1ef4ad0; the others
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit ccc6bbb; the others
 from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
 of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
@@ -50,7 +50,7 @@ not built yet.
 | Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1316 nA | CI, `standby` |
 | `wake` | at most 1000 ns | not settled within the bench's 2 us at any corner | CI, `bias_wake` |
 | `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
-| `modes` (project row), nine cases at `tt` | no failed check | 4 of 9 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
+| `modes` (project row), nine cases at `tt` | no failed check | 5 of 9 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
 | `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | no `out` pulse | CI, `mac_one` |
 | `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | CI, `sequencer_bench` |
 | `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 4.62 %, met | CI, `mac_one` |
@@ -94,7 +94,8 @@ point), the benches take about 630 CPU-minutes: 365 for the 32 `mac_one` runs, 1
 `mac_pair` runs, 113 for the eight `mac_modes` cases, 15 for `mac_power` and 12 for the planted
 fault's rerun. That is 3.5 times the plan's 180 CPU-minutes, and about five hours on a two-core
 machine. On this eight-core machine, with eight runs at a time and one thread each, `.ci/run` at
-1ef4ad0 took 109 minutes, 96 of them in the spec check and 12 in the planted faults' reruns.
+1ef4ad0 took 109 minutes, 96 of them in the spec check and 12 in the planted faults' reruns, and at
+ccc6bbb 113 minutes (104 and 9), sharing the cores with two block-level runs for most of that time.
 
 The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
@@ -166,4 +167,4 @@ Layout
 | `sahmac/` | Measurement code (edge times, pulse widths, errors), the deck writer of the command benches and the convergence study |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the sequencer's Icarus testbench in `tests/logic/` |
-| `doc/` | Design review table, the log of design failures and the solver convergence study |
+| `doc/` | Design review table, the log of design failures, the solver convergence study and the crossing runs of the blocks |
