@@ -92,9 +92,11 @@ nanosecond at every point, which is the stop-position fault of the present cell.
 
 The supply crossings are not the extremes for these cells. Their delay falls as the supply rises,
 because the starved current grows faster than the swing, so ``ff_hot`` at 1.98 V is faster than ff
-at 1.62 V. The passives matter more. With fast transistors and high R and C the ring period is 7.98
-ns against 3.56 ns at ``ff_hot``, and the multiplicand full scale 24.3 ns against 11.7 ns, with the
-same bias voltages in both runs (0.562 V on ``vbn_ring`` and 1.063 V on ``vbp_ring``). The cells use
+at 1.62 V. The extremes are ``ss_cold`` and ``ff_hot`` themselves, where the passive corner adds to
+the transistors', apart from the accumulator's shortest full scale at ff and 1.62 V. The passives
+move the delay more than the supply does. With fast transistors and high R and C the ring period is
+7.98 ns against 3.56 ns at ``ff_hot``, and the multiplicand full scale 24.3 ns against 11.7 ns, with
+the same bias voltages in both runs (0.562 V on ``vbn_ring`` and 1.063 V on ``vbp_ring``). The cells use
 small MIM capacitors, and the kit gives the MIM a width offset that moves by 0.095 um at its
 corners. An AC run of single capacitors at 1 MHz gave these values:
 

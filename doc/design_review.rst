@@ -95,7 +95,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - Full scales, flush counts and watchdogs are budgeted at both crossings.
      - ``crossing_gap`` row at ff, 1.62 V, 85 C, and one run of each block bench at both supply
        crossings and both passive crossings on the present cells (``doc/crossing_runs.rst``). For
-       these cells the passive corners, not the supply crossings, give the extremes.
+       these cells the signoff corners give the extremes, because the passive corner moves the
+       delay more than the supply does.
    * - 13
      - Data and enable race at the end of a lap.
      - minor
