@@ -148,7 +148,7 @@ Where the sensitivity comes from
 --------------------------------
 
 To find what the figure is sensitive to, we reran the same ``mac_one`` deck (8 ns by code 4,
-``tt``) by hand with more nodes saved: the multiplicand register's output ``m_out`` (one pulse a
+``tt``, schematic) by hand with more nodes saved: the multiplicand register's output ``m_out`` (one pulse a
 lap), X's read pulse, and the restored output of every multiplicand cell. The settings apply to
 the op's transient. These runs were made four to six at a time on eight cores, so their CPU times
 include that sharing, and each CPU time covers the whole ngspice run with its setup and

@@ -290,8 +290,8 @@ against 15 ps on a fixed ``vbp``. The figures did not settle with the solver eit
 at trtol 7 moved the full scale by 8.5 ns, and 1e-4 against 1e-5 still moved the errors by 18 to 58
 ps. The full scale spread +48 % and -29 % over the corners. The data latch of the current
 register leaves the first cell dumping in a flushed line (4.1 uA), and a latch that avoids it
-made every write 0.25 to 1.1 ns short. These figures come from a block testbench of 32 cells run
-outside the project at ``tt``, ``ss_cold`` and ``ff_hot`` on one thread with a 1 ns maximum step,
+made every write 0.25 to 1.1 ns short. These figures come from a block testbench of 32 schematic cells
+run outside the project at ``tt``, ``ss_cold`` and ``ff_hot`` on one thread with a 1 ns maximum step,
 which is not committed. Steering keeps the drain still, but the start of a cell and the bias leg
 behind it still depend on the hold, so the cell stays as it is.
 
@@ -312,6 +312,6 @@ towards about 8.17 ns over the laps whatever T1 was, so the line forgot the mult
 kept a 2 ns band. The reason is in the cell: the drain of a running starver has no working level to
 hold, since every transition starts with a charge-sharing jump from the rail that sets most of the
 delay (a cell started without it took about 3 ns against 0.8 ns), and the enable device above the
-drain leaves saturation over the last part of the ramp. These figures come from block testbenches
-run outside the project, which are not committed. The line keeps its plain cells. A cell whose
+drain leaves saturation over the last part of the ramp. These figures come from block testbenches of
+the schematic run outside the project, which are not committed. The line keeps its plain cells. A cell whose
 delay is the ramp alone, with no jump, has to come first, and steering can only help after that.
