@@ -232,3 +232,11 @@ therefore also converge at those settings, and that is what the rebuilt cells ar
 block figures must agree within 10 ps at reltol 1e-3 and 1e-4.
 
 The study is rerun with ``make convergence``, which writes its runs to ``build/convergence``.
+
+Edge conditioner
+----------------
+
+The ``conditioner_distortion`` row reads ``conditioner_block``, which runs at the header's reltol
+1e-4 with a 5 ps maximum step. On the deck of a ``signoff sim`` run at ``ff_hot`` (schematic), the
+corner with the largest figure, reltol 5e-5 with a 2.5 ps step moved the distortion from -1.895 ps
+to -1.945 ps, so the row's setting is converged.

@@ -26,5 +26,6 @@ xinv out 0 0 vdd vdd inv_out sky130_fd_sc_hd__inv_1
 * width change of the 2 ns and 12 ns pulses
 .meas tran distortion_2ns_ps param='((out_fall1-out_rise1)-(in_fall1-in_rise1))*1e12'
 .meas tran distortion_12ns_ps param='((out_fall2-out_rise2)-(in_fall2-in_rise2))*1e12'
+.meas tran distortion_ps param='abs(distortion_2ns_ps) > abs(distortion_12ns_ps) ? distortion_2ns_ps : distortion_12ns_ps'
 .meas tran delay_ps param='(out_rise1-in_rise1)*1e12'
 .end
