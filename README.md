@@ -58,7 +58,7 @@ not built yet.
 | Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block`, first cut at the default tolerance |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
-| Conditioner pulse-width distortion | 10 ps (budget) | 0.5 ps at `tt` | `conditioner_block`, first cut at the default tolerance |
+| `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.48 ps `tt`, 0.98 ps `ss_cold`, -1.90 ps `ff_hot`, met | `signoff sim` of `conditioner_block` |
 
 The macro holds 1006 MOS devices of its own and 53 kit cells at the logic boundary, which add
 274 more (counted from the `tt` netlist of `mac_one`).
@@ -123,7 +123,10 @@ Planted faults
 
 Two faults are planted in copies of the project by `signoff run`, and each must fail its row. In
 `tests/faults/conditioner_pfet_length.patch` the edge conditioner's output pfet has its width
-entered as its length, which makes `function_typical` miss. In
+entered as its length, which makes every pulse about 1.2 ns short, so the `conditioner_distortion`
+row on the conditioner's own bench misses (it reads -1230 ps at `tt` under the fault, `signoff sim`
+of a patched copy, schematic). The fault reran `function_typical`, a whole op, until the
+distortion row took its place; the faults now rerun in about a minute. In
 `tests/faults/sequencer_gray_decode.patch` the sequencer decodes two ring edges as code 3 and
 three as code 2, which `sequencer_bench` catches.
 
