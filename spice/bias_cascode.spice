@@ -115,8 +115,12 @@ xpp pp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m={n} as=0.44 ad=0.44 ps=
 * vcn generator
 * A cascode-sized diode over a long triode device at half a unit current. The triode drop
 * follows the starver's saturation voltage, and l=25 puts a unit starver 107 to 145 mV above it
-* over the three corners.
-xgn_src vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
+* over the three corners. Its current comes from vbn alone, through a mirror of its own, because
+* a feed from vbp closes a loop through the cascodes that can hold the core with vbn near the
+* supply and vcn near 0.5 V.
+xgn_ref gn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
+xgn_pdio gn_p gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
+xgn_src vcn gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
 xgn_dio vcn vcn gn_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
 xgn_tri1 gn_s vcn gn_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
 xgn_tri2 gn_m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
