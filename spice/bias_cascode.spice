@@ -10,8 +10,8 @@ xpd_inv pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1
 * iref flows into vbn through the switch. The core has no feedback loop, so its only start-up
 * figure is the wake time.
 * A transmission gate, because vbn rises past 1.4 V while the core starts.
-xiref_sw iref pd pd_n vbn vdd vss bias_cascode_tgate_small
-xcore vdd vss vbn vcn vbp vcp bias_cascode_core n=1
+xiref_sw iref pd pd_n vbn vdd vss bias_cascode_tgate
+xcore vdd vss vbn vcn vbp vcp bias_cascode_core n=1 ng=1
 xclamp_core vbn vcn vbp vcp pd pd_n vdd vss bias_cascode_clamp
 
 * wake-up timers
@@ -23,12 +23,12 @@ xrough_c rough_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrough_rst rough_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrough_nor pd rough_rc vss vss vdd vdd rough sky130_fd_sc_hd__nor2_1
 xrough_inv rough vss vss vdd vdd rough_n sky130_fd_sc_hd__inv_1
-xboost_r pd_n boost_rc vss sky130_fd_pr__res_high_po w=0.35 l=520
+xboost_r pd_n boost_rc vss sky130_fd_pr__res_high_po w=0.35 l=700
 xboost_c boost_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xboost_rst boost_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xboost_nor pd boost_rc vss vss vdd vdd boost sky130_fd_sc_hd__nor2_1
 xboost_inv boost vss vss vdd vdd boost_n sky130_fd_sc_hd__inv_1
-xjoin_r pd_n join_rc vss sky130_fd_pr__res_high_po w=0.35 l=700
+xjoin_r pd_n join_rc vss sky130_fd_pr__res_high_po w=0.35 l=780
 xjoin_c join_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xjoin_rst join_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xjoin_inv join_rc vss vss vdd vdd join_wait sky130_fd_sc_hd__inv_1
@@ -47,7 +47,7 @@ xpre_dly3 pre_gate vss vss vdd vdd pre_gate_n sky130_fd_sc_hd__inv_1
 xpre_src pre_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=8 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xpre_cas pre_c vcp pre_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=8 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xpre_sw pre_vbn pre_gate pre_c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpre vdd vss pre_vbn pre_vcn pre_vbp pre_vcp bias_cascode_core n=8
+xpre vdd vss pre_vbn pre_vcn pre_vbp pre_vcp bias_cascode_core n=8 ng=8
 xbst_src bst_s pre_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=200 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xbst_cas bst_vbn pre_vcp bst_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=200 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
@@ -63,15 +63,15 @@ xrough_bp_r rough_bp vss vss sky130_fd_pr__res_high_po w=2 l=47
 xrough_bp_sw bst_vbp rough rough_bp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrough_cp_r rough_cp vss vss sky130_fd_pr__res_high_po w=2 l=60
 xrough_cp_sw bst_vcp rough rough_cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xhold_core_bn vbn rough_n rough bst_vbn vdd vss bias_cascode_tgate_small
-xhold_core_cn vcn rough_n rough bst_vcn vdd vss bias_cascode_tgate_small
-xhold_core_bp vbp rough_n rough bst_vbp vdd vss bias_cascode_tgate_small
-xhold_core_cp vcp rough_n rough bst_vcp vdd vss bias_cascode_tgate_small
-xhold_pre_bn pre_vbn rough_n rough bst_vbn vdd vss bias_cascode_tgate_small
-xhold_pre_cn pre_vcn rough_n rough bst_vcn vdd vss bias_cascode_tgate_small
-xhold_pre_bp pre_vbp rough_n rough bst_vbp vdd vss bias_cascode_tgate_small
-xhold_pre_cp pre_vcp rough_n rough bst_vcp vdd vss bias_cascode_tgate_small
-xbst vdd vss bst_vbn bst_vcn bst_vbp bst_vcp bias_cascode_core n=200
+xhold_core_bn vbn rough_n rough bst_vbn vdd vss bias_cascode_tgate
+xhold_core_cn vcn rough_n rough bst_vcn vdd vss bias_cascode_tgate
+xhold_core_bp vbp rough_n rough bst_vbp vdd vss bias_cascode_tgate
+xhold_core_cp vcp rough_n rough bst_vcp vdd vss bias_cascode_tgate
+xhold_pre_bn pre_vbn rough_n rough bst_vbn vdd vss bias_cascode_tgate
+xhold_pre_cn pre_vcn rough_n rough bst_vcn vdd vss bias_cascode_tgate
+xhold_pre_bp pre_vbp rough_n rough bst_vbp vdd vss bias_cascode_tgate
+xhold_pre_cp pre_vcp rough_n rough bst_vcp vdd vss bias_cascode_tgate
+xbst vdd vss bst_vbn bst_vcn bst_vbp bst_vcp bias_cascode_core n=200 ng=1000
 xclamp_pre pre_vbn pre_vcn pre_vbp pre_vcp pre_gate pre_gate_n vdd vss bias_cascode_clamp
 xclamp_bst bst_vbn bst_vcn bst_vbp bst_vcp pre_gate pre_gate_n vdd vss bias_cascode_clamp
 
@@ -96,7 +96,7 @@ cvddl_wire vddl vss 50f    $ estimated wire load of the line supply
 * The reference current enters at vbn. Every device is the shared unit (nfet w=0.5 l=1,
 * cascode w=0.5 l=0.5, pfet w=1.5 l=1, cascode w=1.5 l=0.5), so a starver of the same length under
 * a cascode of the same unit count copies the reference at every corner.
-.subckt bias_cascode_core vdd vss vbn vcn vbp vcp n=1
+.subckt bias_cascode_core vdd vss vbn vcn vbp vcp n=1 ng=1
 
 * reference branch
 xref_cas vbn vcn ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
@@ -113,23 +113,24 @@ xpp_cas vbp vcp pp_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m={n} as=0.44 ad=0.
 xpp pp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58    $ 4.8 mV
 
 * vcn generator
-* A cascode-sized diode over a long triode device at half a unit current. The triode drop
-* follows the starver's saturation voltage, and l=25 puts a unit starver 107 to 145 mV above it
-* over the three corners. Its current comes from vbn alone, through a mirror of its own, because
-* a feed from vbp closes a loop through the cascodes that can hold the core with vbn near the
-* supply and vcn near 0.5 V.
-xgn_ref gn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xgn_pdio gn_p gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
-xgn_src vcn gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
-xgn_dio vcn vcn gn_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xgn_tri1 gn_s vcn gn_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xgn_tri2 gn_m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
+* A cascode-sized diode over a triode device and a poly resistor, at about half a unit current.
+* The triode drop rises and the resistor's falls from ss_cold to ff_hot, so together they put a
+* unit starver 116 to 129 mV above its saturation voltage at all three corners. Splitting the
+* drop also keeps the node fast, which the boost needs. The current comes from vbn alone, through
+* a mirror of its own, because a feed from vbp closes a loop through the cascodes that can hold
+* the core with vbn near the supply and vcn near 0.5 V.
+xgn_ref gn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m={ng} as=0.15 ad=0.15 ps=1.58 pd=1.58
+xgn_pdio gn_p gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={ng} as=0.44 ad=0.44 ps=3.58 pd=3.58
+xgn_src vcn gn_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 m={ng} as=0.44 ad=0.44 ps=3.58 pd=3.58
+xgn_dio vcn vcn gn_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={ng} as=0.15 ad=0.15 ps=1.58 pd=1.58
+xgn_tri gn_s vcn gn_m vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 m={ng} as=0.15 ad=0.15 ps=1.58 pd=1.58
+xgn_res gn_m vss vss sky130_fd_pr__res_high_po w=0.35 l=600 m={ng}
 
-* vcp generator, same scheme, l=13
-xgp_src vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xgp_dio vcp vcp gp_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
-xgp_tri1 gp_s vcp gp_m vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6.5 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
-xgp_tri2 gp_m vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6.5 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
+* vcp generator, same scheme (119 to 131 mV)
+xgp_src vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={ng} as=0.15 ad=0.15 ps=1.58 pd=1.58
+xgp_dio vcp vcp gp_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m={ng} as=0.44 ad=0.44 ps=3.58 pd=3.58
+xgp_tri gp_s vcp gp_m vdd sky130_fd_pr__pfet_01v8 w=1.5 l=3 m={ng} as=0.44 ad=0.44 ps=3.58 pd=3.58
+xgp_res vdd gp_m vss sky130_fd_pr__res_high_po w=0.35 l=280 m={ng}
 .ends bias_cascode_core
 
 * power-down clamps of one set of lines
@@ -147,26 +148,28 @@ xcl_cp vcp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 .subckt bias_cascode_leg vbn vcn vbp vcp bvbn bvcn bvbp bvcp lbn lcn lbp lcp join join_n boost
 + boost_n pd pd_n vdd vss
 xbn vbn bvbn lbn join join_n boost boost_n vdd vss bias_cascode_line_n
-xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_line_n
+xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_line_n w=8
 xbp vbp bvbp lbp join join_n boost boost_n vdd vss bias_cascode_line_p
 xcp vcp bvcp lcp join join_n boost boost_n vdd vss bias_cascode_line_p
 xclamp lbn lcn lbp lcp pd pd_n vdd vss bias_cascode_clamp
 .ends bias_cascode_leg
 
-.subckt bias_cascode_line_n core boost_line line join join_n boost boost_n vdd vss
+.subckt bias_cascode_line_n core boost_line line join join_n boost boost_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate
+xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_line_n
 
 * The pfet lines are decoupled to vdd, which their gate-source voltage is taken from.
-.subckt bias_cascode_line_p core boost_line line join join_n boost boost_n vdd vss
+.subckt bias_cascode_line_p core boost_line line join join_n boost boost_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate
+xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_line_p
 
@@ -174,37 +177,40 @@ cwire line vss 20f    $ estimated wire load to the block
 .subckt bias_cascode_leg_ring vbn vcn vbp vcp bvbn bvcn bvbp bvcp lbn lcn lbp lcp join join_n boost
 + boost_n pd pd_n vdd vss
 xbn vbn bvbn lbn join join_n boost boost_n vdd vss bias_cascode_ring_n
-xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_ring_n
+xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_ring_n w=8
 xbp vbp bvbp lbp join join_n boost boost_n vdd vss bias_cascode_ring_p
 xcp vcp bvcp lcp join join_n boost boost_n vdd vss bias_cascode_ring_p
 xclamp lbn lcn lbp lcp pd pd_n vdd vss bias_cascode_clamp
 .ends bias_cascode_leg_ring
 
-.subckt bias_cascode_ring_n core boost_line line join join_n boost boost_n vdd vss
-xjoin core join_n join line_r vdd vss bias_cascode_tgate_small
+.subckt bias_cascode_ring_n core boost_line line join join_n boost boost_n vdd vss w=4
+xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
-xc line vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate_small
+xc line vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_ring_n
 
-.subckt bias_cascode_ring_p core boost_line line join join_n boost boost_n vdd vss
-xjoin core join_n join line_r vdd vss bias_cascode_tgate_small
+.subckt bias_cascode_ring_p core boost_line line join join_n boost boost_n vdd vss w=4
+xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
-xc line vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate_small
+xc line vdd sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_ring_p
 
-* transmission gates
-* About 2 kohm, so a 15 pF line follows the boost within some 30 ns, while the charge left on a
-* line when the gate opens stays near 0.4 fC.
-.subckt bias_cascode_tgate a on_n on b vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp a on_n b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* transmission gate
+* vcn sits near mid-supply, where both halves of a gate are weak, so its lines get wide gates.
+.subckt bias_cascode_tgate a on_n on b vdd vss w=1
+xn a on b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
+xp a on_n b vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
 .ends bias_cascode_tgate
 
-.subckt bias_cascode_tgate_small a on_n on b vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xp a on_n b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-.ends bias_cascode_tgate_small
+* half-size dummy of a boost gate, on while the gate is off
+* It takes back the channel charge that the gate leaves on the line when the boost ends.
+.subckt bias_cascode_dummy line on on_n vdd vss w=0.5
+xn line on_n line vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
+xp line on line vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
+.ends bias_cascode_dummy
