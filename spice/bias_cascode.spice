@@ -23,12 +23,12 @@ xrough_c rough_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrough_rst rough_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrough_nor pd rough_rc vss vss vdd vdd rough sky130_fd_sc_hd__nor2_1
 xrough_inv rough vss vss vdd vdd rough_n sky130_fd_sc_hd__inv_1
-xboost_r pd_n boost_rc vss sky130_fd_pr__res_high_po w=0.35 l=700
+xboost_r pd_n boost_rc vss sky130_fd_pr__res_high_po w=0.35 l=760
 xboost_c boost_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xboost_rst boost_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xboost_nor pd boost_rc vss vss vdd vdd boost sky130_fd_sc_hd__nor2_1
 xboost_inv boost vss vss vdd vdd boost_n sky130_fd_sc_hd__inv_1
-xjoin_r pd_n join_rc vss sky130_fd_pr__res_high_po w=0.35 l=780
+xjoin_r pd_n join_rc vss sky130_fd_pr__res_high_po w=0.35 l=840
 xjoin_c join_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xjoin_rst join_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xjoin_inv join_rc vss vss vdd vdd join_wait sky130_fd_sc_hd__inv_1
@@ -77,11 +77,11 @@ xclamp_bst bst_vbn bst_vcn bst_vbp bst_vcp pre_gate pre_gate_n vdd vss bias_casc
 
 * legs
 xleg_ring vbn vcn vbp vcp bst_vbn bst_vcn bst_vbp bst_vcp vbn_ring vcn_ring vbp_ring vcp_ring
-+ join join_n boost boost_n pd pd_n vdd vss bias_cascode_leg_ring
++ join join_n boost boost_n pre_gate pre_gate_n pd pd_n vdd vss bias_cascode_leg_ring
 xleg_mult vbn vcn vbp vcp bst_vbn bst_vcn bst_vbp bst_vcp vbn_mult vcn_mult vbp_mult vcp_mult
-+ join join_n boost boost_n pd pd_n vdd vss bias_cascode_leg
++ join join_n boost boost_n pre_gate pre_gate_n pd pd_n vdd vss bias_cascode_leg
 xleg_acc vbn vcn vbp vcp bst_vbn bst_vcn bst_vbp bst_vcp vbn_acc vcn_acc vbp_acc vcp_acc
-+ join join_n boost boost_n pd pd_n vdd vss bias_cascode_leg
++ join join_n boost boost_n pre_gate pre_gate_n pd pd_n vdd vss bias_cascode_leg
 
 * delay line supply header
 * A single off pfet of 1 um leaks several nA at ff_hot and the lines hold hundreds, so the whole
@@ -146,66 +146,73 @@ xcl_cp vcp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 * Each line is a 200 kohm and 5 pF low-pass from the core, so a kick on one leg reaches the others
 * through two filters.
 .subckt bias_cascode_leg vbn vcn vbp vcp bvbn bvcn bvbp bvcp lbn lcn lbp lcp join join_n boost
-+ boost_n pd pd_n vdd vss
-xbn vbn bvbn lbn join join_n boost boost_n vdd vss bias_cascode_line_n
-xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_line_n w=8
-xbp vbp bvbp lbp join join_n boost boost_n vdd vss bias_cascode_line_p
-xcp vcp bvcp lcp join join_n boost boost_n vdd vss bias_cascode_line_p
++ boost_n late late_n pd pd_n vdd vss
+xbn vbn bvbn lbn join join_n boost boost_n late late_n vdd vss bias_cascode_line_n
+xcn vcn bvcn lcn join join_n boost boost_n late late_n vdd vss bias_cascode_line_n w=8
+xbp vbp bvbp lbp join join_n boost boost_n late late_n vdd vss bias_cascode_line_p
+xcp vcp bvcp lcp join join_n boost boost_n late late_n vdd vss bias_cascode_line_p
 xclamp lbn lcn lbp lcp pd pd_n vdd vss bias_cascode_clamp
 .ends bias_cascode_leg
 
-.subckt bias_cascode_line_n core boost_line line join join_n boost boost_n vdd vss w=4
+.subckt bias_cascode_line_n core boost_line line join join_n boost boost_n late late_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xboost1 boost_line late late_n boost_mid vdd vss bias_cascode_tgate w={4*w} l=0.5
+xboost2 boost_mid boost_n boost line vdd vss bias_cascode_tgate w={w}
 xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_line_n
 
 * The pfet lines are decoupled to vdd, which their gate-source voltage is taken from.
-.subckt bias_cascode_line_p core boost_line line join join_n boost boost_n vdd vss w=4
+.subckt bias_cascode_line_p core boost_line line join join_n boost boost_n late late_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xboost1 boost_line late late_n boost_mid vdd vss bias_cascode_tgate w={4*w} l=0.5
+xboost2 boost_mid boost_n boost line vdd vss bias_cascode_tgate w={w}
 xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_line_p
 
-* leg of the ring, 2 pF a line
+* leg of the ring, 10 pF a line against the kicks of the running ring
 .subckt bias_cascode_leg_ring vbn vcn vbp vcp bvbn bvcn bvbp bvcp lbn lcn lbp lcp join join_n boost
-+ boost_n pd pd_n vdd vss
-xbn vbn bvbn lbn join join_n boost boost_n vdd vss bias_cascode_ring_n
-xcn vcn bvcn lcn join join_n boost boost_n vdd vss bias_cascode_ring_n w=8
-xbp vbp bvbp lbp join join_n boost boost_n vdd vss bias_cascode_ring_p
-xcp vcp bvcp lcp join join_n boost boost_n vdd vss bias_cascode_ring_p
++ boost_n late late_n pd pd_n vdd vss
+xbn vbn bvbn lbn join join_n boost boost_n late late_n vdd vss bias_cascode_ring_n
+xcn vcn bvcn lcn join join_n boost boost_n late late_n vdd vss bias_cascode_ring_n w=8
+xbp vbp bvbp lbp join join_n boost boost_n late late_n vdd vss bias_cascode_ring_p
+xcp vcp bvcp lcp join join_n boost boost_n late late_n vdd vss bias_cascode_ring_p
 xclamp lbn lcn lbp lcp pd pd_n vdd vss bias_cascode_clamp
 .ends bias_cascode_leg_ring
 
-.subckt bias_cascode_ring_n core boost_line line join join_n boost boost_n vdd vss w=4
+.subckt bias_cascode_ring_n core boost_line line join join_n boost boost_n late late_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xboost1 boost_line late late_n boost_mid vdd vss bias_cascode_tgate w={4*w} l=0.5
+xboost2 boost_mid boost_n boost line vdd vss bias_cascode_tgate w={w}
 xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_ring_n
 
-.subckt bias_cascode_ring_p core boost_line line join join_n boost boost_n vdd vss w=4
+.subckt bias_cascode_ring_p core boost_line line join join_n boost boost_n late late_n vdd vss w=4
 xjoin core join_n join line_r vdd vss bias_cascode_tgate
 xr line_r line vss sky130_fd_pr__res_high_po w=0.35 l=210
 xc line vdd sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-xboost boost_line boost_n boost line vdd vss bias_cascode_tgate w={w}
+xboost1 boost_line late late_n boost_mid vdd vss bias_cascode_tgate w={4*w} l=0.5
+xboost2 boost_mid boost_n boost line vdd vss bias_cascode_tgate w={w}
 xdummy line boost boost_n vdd vss bias_cascode_dummy w={w/3}
 cwire line vss 20f    $ estimated wire load to the block
 .ends bias_cascode_ring_p
 
 * transmission gate
 * vcn sits near mid-supply, where both halves of a gate are weak, so its lines get wide gates.
-.subckt bias_cascode_tgate a on_n on b vdd vss w=1
-xn a on b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
-xp a on_n b vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
+* Each boost path is a long gate and a short one in series. A single short gate leaks a few nA at
+* ff_hot into a line that the core holds through some 300 kohm. The short gate at the line opens
+* first, so the large channel charge of the long one stays off the line.
+.subckt bias_cascode_tgate a on_n on b vdd vss w=1 l=0.15
+xn a on b vss sky130_fd_pr__nfet_01v8 w={w} l={l} as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
+xp a on_n b vdd sky130_fd_pr__pfet_01v8 w={w} l={l} as={w*0.29} ad={w*0.29} ps={2*w+0.58} pd={2*w+0.58}
 .ends bias_cascode_tgate
 
 * half-size dummy of a boost gate, on while the gate is off
