@@ -73,7 +73,10 @@ xhold_pre_bp pre_vbp rough_n rough bst_vbp vdd vss bias_cascode_tgate
 xhold_pre_cp pre_vcp rough_n rough bst_vcp vdd vss bias_cascode_tgate
 xbst vdd vss bst_vbn bst_vcn bst_vbp bst_vcp bias_cascode_core n=200 ng=1000
 xclamp_pre pre_vbn pre_vcn pre_vbp pre_vcp pre_gate pre_gate_n vdd vss bias_cascode_clamp
-xclamp_bst bst_vbn bst_vcn bst_vbp bst_vcp pre_gate pre_gate_n vdd vss bias_cascode_clamp
+* Only the boost core's vbn is clamped, which turns the whole boost core off. Its other lines then
+* float inside the rails, where both halves of every open boost gate see a reverse gate voltage and
+* leak far less than from a rail.
+xclamp_bst bst_vbn pre_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * legs
 xleg_ring vbn vcn vbp vcp bst_vbn bst_vcn bst_vbp bst_vcp vbn_ring vcn_ring vbp_ring vcp_ring
