@@ -98,12 +98,14 @@ cvddl_wire vddl vss 50f    $ estimated wire load of the line supply
 * Wide-swing cascode core, n units wide
 * The reference current enters at vbn. Every device is the shared unit (nfet w=0.5 l=1,
 * cascode w=0.5 l=0.5, pfet w=1.5 l=1, cascode w=1.5 l=0.5), so a starver of the same length under
-* a cascode of the same unit count copies the reference at every corner.
+* a cascode of the same unit count copies the reference at every corner. All legs take their
+* lines from one core through resistors, so the tree adds no mismatch between legs, and the
+* sigmas below are common to the whole macro.
 .subckt bias_cascode_core vdd vss vbn vcn vbp vcp n=1 ng=1
 
 * reference branch
 xref_cas vbn vcn ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xref ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58    $ 4.7 mV, about 8 % of current sigma at one unit
+xref ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58    $ 4.7 mV, 7.5 % sigma on every leg (gm/Id 15.7/V)
 * While vcn is still low the reference current has no path and vbn rises. This pfet then passes
 * it into vcn until the cascodes conduct. Its well sits on vbn, so its threshold stays low, and in
 * normal operation vcn sits above vbn and it is off.
@@ -111,9 +113,9 @@ xstart vcn vcn vbn vbn sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={n} as=0.29 ad=0.29 p
 
 * pfet branch
 xpn_cas vbp vcn pn_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58
-xpn pn_s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58    $ 4.7 mV
+xpn pn_s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m={n} as=0.15 ad=0.15 ps=1.58 pd=1.58    $ 4.7 mV, 7.5 % on the pfet lines
 xpp_cas vbp vcp pp_s vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58
-xpp pp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58    $ 4.8 mV
+xpp pp_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m={n} as=0.44 ad=0.44 ps=3.58 pd=3.58    $ 4.8 mV, 6.8 %, so 12.6 % on the pfet lines in all
 
 * vcn generator
 * A cascode-sized diode over a triode device and a poly resistor, at about half a unit current.

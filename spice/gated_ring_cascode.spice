@@ -35,7 +35,7 @@ xswp out in cp vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.2
 xswn out in cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcasn cn vcn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=0.58 ad=0.58 ps=4.29 pd=4.29
 xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=0.58 ps=8.58 pd=4.29    $ eight units, 4 uA, 1.7 mV
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2    $ sets the period near 7.4 ns at tt
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2    $ sets the period near 8 ns at tt
 .ends gated_ring_cascode_inv
 
 * starved NAND stage, en low holds out high
@@ -48,7 +48,7 @@ xswni out in mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 xswne mid en cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xcasn cn vcn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=0.58 ad=0.58 ps=4.29 pd=4.29
 xstarven sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=0.58 ps=8.58 pd=4.29    $ eight units, 4 uA, 1.7 mV
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2    $ sets the period near 7.4 ns at tt
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2    $ sets the period near 8 ns at tt
 .ends gated_ring_cascode_nand
 
 * plain inverter between starved stages
