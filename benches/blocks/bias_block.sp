@@ -51,9 +51,10 @@ xps_acc sp_acc vbp_acc vdd_meas vdd_meas sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.
 + v(xdut.boost) v(xdut.join) v(xdut.vbn) v(xdut.vbp) v(xdut.bst_vbn) v(xdut.bst_vbp)
 
 * The legs relax through their filters for microseconds, so the run goes on to 8 us and the
-* final values are taken from its last 200 ns.
+* final values are taken from its last 200 ns. The 1 ns step holds settle_ns within 0.1 ns of a
+* run at half the step and a tenth of the tolerance.
 .option method=gear
-.tran 1n 8200n 0 5n
+.tran 1n 8200n 0 1n
 
 .control
 run
