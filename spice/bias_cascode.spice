@@ -7,17 +7,17 @@
 xpd_inv pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
 * core
-* iref flows into vbn through the switch. The core has no feedback loop, so its only start-up
-* figure is the wake time.
-* A transmission gate, because vbn rises past 1.4 V while the core starts.
+* The core has no feedback loop, so its only start-up figure is the wake time. iref enters through
+* a transmission gate, because vbn rises past 1.4 V while the core starts.
 xiref_sw iref pd pd_n vbn vdd vss bias_cascode_tgate
 xcore vdd vss vbn vcn vbp vcp bias_cascode_core n=1 ng=1
 xclamp_core vbn vcn vbp vcp pd pd_n vdd vss bias_cascode_clamp
 
 * wake-up timers
-* After pd falls, rough is high for about 300 ns, boost for about 600 ns, and the legs join the
-* core at about 800 ns. The legs float on their decoupling between the last two, while the core
-* recovers from the kick of the pre-scaler being cut.
+* At tt, rough ends about 280 ns after pd falls, boost about 820 ns after, and the legs join the
+* core at about 930 ns. The legs float on their decoupling between the last two, while the core
+* recovers from the kick of the pre-scaler being cut. Each RC moves by about a quarter over the
+* corners.
 xrough_r pd_n rough_rc vss sky130_fd_pr__res_high_po w=0.35 l=260
 xrough_c rough_rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrough_rst rough_rc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -39,8 +39,8 @@ xjoin_inv2 join vss vss vdd vdd join_n sky130_fd_sc_hd__inv_1
 * The pre-scaler is the core at eight units, the boost core at two hundred, each fed from the
 * stage before through cascoded pfet copies, so every boost line settles to the core's voltage
 * with no systematic offset. The precise feed alone is slow to charge some 60 pF of lines, so a
-* rough start below sets every node first. The pre-scaler
-* is cut last, after the boost switches have opened.
+* rough start below sets every node first. The pre-scaler is cut last, after the boost gates at
+* the lines have opened.
 xpre_dly1 boost_n vss vss vdd vdd pre_dly sky130_fd_sc_hd__inv_1
 xpre_dly2 pre_dly vss vss vdd vdd pre_gate sky130_fd_sc_hd__inv_1
 xpre_dly3 pre_gate vss vss vdd vdd pre_gate_n sky130_fd_sc_hd__inv_1
