@@ -6,7 +6,7 @@ bias_block: wake of the cascode bias tree with every leg loaded by its block
 vtree vdd 0 {vdd}
 vhost vdd_host 0 {vdd}
 vmeas vdd_meas 0 {vdd}
-vpd pd_pin 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+vpd pd_pin 0 dc 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 rpd pd_pin pd 500
 
 xiref vdd_host iref_host iref_source
@@ -50,35 +50,43 @@ xps_acc sp_acc vbp_acc vdd_meas vdd_meas sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.
 + v(vcp_mult) v(vbn_acc) v(vcn_acc) v(vbp_acc) v(vcp_acc) v(sn_acc) v(sp_mult)
 + v(xdut.boost) v(xdut.join) v(xdut.vbn) v(xdut.vbp) v(xdut.bst_vbn) v(xdut.bst_vbp)
 
-* The legs relax through their filters for microseconds, so the run goes on to 8 us and the
-* final values are taken from its last 200 ns. The 1 ns step holds settle_ns within 0.1 ns of a
-* run at half the step and a tenth of the tolerance.
+* The final values are the operating point with pd low (the dc value of vpd), not the end of the
+* run: at ss_cold the cascode gate lines were still 135 mV low after 8 us, so a final value taken
+* from the run's tail hid most of the wake. The 1 ns step holds settle_ns within 0.1 ns of a run at
+* half the step and a tenth of the tolerance.
 .option method=gear
 .tran 1n 8200n 0 1n
 
 .control
+op
+let static_ua = (i(viref) - i(vtree)) * 1e6
+echo "static_ua = $&static_ua"
+foreach line vbn_ring vcn_ring vbp_ring vcp_ring vbn_mult vcn_mult vbp_mult vcp_mult vbn_acc vcn_acc vbp_acc vcp_acc
+  let settled = v($line)
+  echo "$line = $&settled"
+end
+let final_vn_ring = i(vn_ring)
+let final_vn_mult = i(vn_mult)
+let final_vn_acc = i(vn_acc)
+let final_vp_ring = i(vp_ring)
+let final_vp_mult = i(vp_mult)
+let final_vp_acc = i(vp_acc)
+set dcplot = $curplot
 run
 let tpd = 200.1e-9
-let window = time ge 8000n
 let last = 0
+let tail_pct = 0
 foreach leg vn_ring vn_mult vn_acc vp_ring vp_mult vp_acc
   let current = i($leg)
-  let final = mean(current * window) / mean(window)
+  let final = {$dcplot}.final_$leg
   let outside = (abs(current / final - 1) gt 0.001) * time
   let last = max(last, vecmax(outside))
+  let tail_pct = max(tail_pct, abs(current[length(current) - 1] / final - 1) * 100)
   let unit_ua = abs(final) * 1e6
   echo "unit_$leg = $&unit_ua"
 end
 let settle_ns = (last - tpd) * 1e9
 echo "settle_ns = $&settle_ns"
-let supply = i(vtree)
-let reference = i(viref)
-let static_ua = (mean(reference * window) - mean(supply * window)) / mean(window) * 1e6
-echo "static_ua = $&static_ua"
-foreach line vbn_ring vcn_ring vbp_ring vcp_ring vbn_mult vcn_mult vbp_mult vcp_mult vbn_acc vcn_acc vbp_acc vcp_acc
-  let line_voltage = v($line)
-  let settled = mean(line_voltage * window) / mean(window)
-  echo "$line = $&settled"
-end
+echo "tail_pct = $&tail_pct"
 .endc
 .end
