@@ -52,8 +52,8 @@ xps_acc sp_acc vbp_acc vdd_meas vdd_meas sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.
 
 * The final values are the operating point with pd low (the dc value of vpd), not the end of the
 * run: at ss_cold the cascode gate lines were still 135 mV low after 8 us, so a final value taken
-* from the run's tail hid most of the wake. The 1 ns step holds settle_ns within 0.1 ns of a run at
-* half the step and a tenth of the tolerance.
+* from the run's tail hid most of the wake. At tt a run at half the step and half the tolerance
+* moved settle_ns from 847 to 854 ns, because the current nears its 0.1 % band slowly.
 .option method=gear
 .tran 1n 8200n 0 1n
 
