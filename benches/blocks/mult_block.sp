@@ -1,123 +1,276 @@
-Multiplicand register block bench
+Multiplicand register block bench: full scale, laps of a held band and the hold error
 
-.param multiplicand_ns=8 code=4 lap_gap_ns=1 hold_ns=0
-.param t_write={112n}
-.param t_t1={114n}
-.param t_lap={t_t1 + multiplicand_ns*1n + 3n + hold_ns*1n}
-.param t_stop={t_lap + code*35n}
+* multiplicand_ns  band written at t1
+* code             laps run back to back after the hold
+* hold_ns          hold between the write and the first lap
+* hold_pair        1 runs the same band again with no hold and prints hold_error_ps
+.param multiplicand_ns=8 code=4 hold_ns=20 hold_pair=0 held=1
+.param t_t1=33n
+.param t_close={t_t1 + multiplicand_ns*1n + 1.5n}
+.param t_lap={held > 0.5 ? t_close + hold_ns*1n : t_close - 1n}
+.param t_stop={t_lap + code*28n + multiplicand_ns*1n + 3n}
 
-.include $ROOT/spice/multiplicand_register.spice
-.include $ROOT/benches/iref_source.spice
+.include $ROOT/spice/multiplicand_skewed.spice
+.include $ROOT/spice/multiplicand_skewed_register.spice
 
 Vdd vdd 0 {vdd}
 Vcode code 0 {code}
-Vhold hold 0 {hold_ns}
+Vheld held_level 0 {held}
+Vpair pair_level 0 {hold_pair}
 
-* bias
-Vpd pd_src 0 0
-Rpd pd_src pd 500
-xiref vdd iref iref_source
-xbias vdd 0 iref pd vddl vbn_ring vbp_ring vbn_mult vbp_mult vbn_accx vbp_accx vbn_accy vbp_accy bias_tree
+* bias stand-in, one for each line
+* The host's 0.5 uA sets vbn in one starver unit. vcn sits one cascode unit above a poly
+* resistor of about 420 kohm, which puts the drain of a unit starver under a unit cascode
+* about 0.22 V up at every corner, 0.1 V above its saturation voltage.
+.subckt bias_standin vdd vbn vcn
+Iref vdd vbn 0.5u
+Xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Xmirror vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+Xpcopy vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+Xcdiode vcn vcn shift 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Xshift shift 0 0 sky130_fd_pr__res_high_po_0p35 l=420
+Xdec_n vbn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xdec_c vcn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends bias_standin
 
-* time step pacing
-* The transient runs with a 2 ns maximum step so that a long hold is cheap. These sources
-* put a breakpoint every 100 ps while the line is active: during the writes, and from just
-* before the laps to the end.
-Vpace_write pace_write 0 PULSE(0 1 0 100p 100p 100p 400p {floor((t_t1 + multiplicand_ns*1n + 3n)/400p) + 1})
-Rpace_write pace_write 0 1meg
-Vpace_lap pace_lap 0 PULSE(0 1 {t_lap - 1n} 100p 100p 100p 400p)
-Rpace_lap pace_lap 0 1meg
-
-* controls
-* The first t1 pulse is longer than the line, so out rises one full scale after it.
-Vt1 t1_src 0 PWL(0 0 40n 0 40.2n {vdd} 72n {vdd} 72.2n 0 {t_t1} 0 {t_t1+0.2n} {vdd}
-+ {t_t1+multiplicand_ns*1n} {vdd} {t_t1+multiplicand_ns*1n+0.2n} 0)
-Rt1 t1_src t1 500
-Vwrite write_src 0 PWL(0 0 38n 0 38.2n {vdd} 74n {vdd} 74.2n 0 {t_write} 0 {t_write+0.2n} {vdd}
-+ {t_t1+multiplicand_ns*1n+2n} {vdd} {t_t1+multiplicand_ns*1n+2.2n} 0)
-Rwrite write_src write_open 500
-Vflush flush_src 0 PWL(0 0 1n 0 1.2n {vdd} 36n {vdd} 36.2n 0 75n 0 75.2n {vdd} 110n {vdd} 110.2n 0)
+* controls, as the sequencer drives them
+* The line is flushed first. write_open opens before the flush ends, so the enable stays up, and
+* closes 1.5 ns after t1 falls, about when the sequencer's accept flag would close it.
+Vflush flush_src 0 PWL(0 {vdd} 30n {vdd} 30.2n 0)
 Rflush flush_src flush 500
+Vwrite write_src 0 PWL(0 0 29n 0 29.2n {vdd} {t_close} {vdd} {t_close+0.2n} 0)
+Rwrite write_src write_open 500
+Vt1 t1_src 0 PWL(0 0 {t_t1} 0 {t_t1+0.2n} {vdd} {t_t1+multiplicand_ns*1n} {vdd} {t_t1+multiplicand_ns*1n+0.2n} 0)
+Rt1 t1_src t1 500
 Vlap lap_src 0 PWL(0 0 {t_lap} 0 {t_lap+0.2n} {vdd})
 Rlap lap_src lap 500
-
-* lap requests, counted on the rising edges of out
-Xcnt0 out q0_n lap 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
-Xcnt0n q0 0 0 vdd vdd q0_n sky130_fd_sc_hd__inv_1
-Xcnt1 q0_n q1_n lap 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-Xcnt1n q1 0 0 vdd vdd q1_n sky130_fd_sc_hd__inv_1
-Xcnt2 q1_n q2_n lap 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-Xcnt2n q2 0 0 vdd vdd q2_n sky130_fd_sc_hd__inv_1
-Rgap out_n out_late 1k
-Cgap out_late 0 {lap_gap_ns*1.44p}
-Breq req_src 0 V={vdd}*u(v(lap)-{vdd/2})*u(v(out_late)-{vdd/2})
-+ *u({code}-0.5-u(v(q0)-{vdd/2})-2*u(v(q1)-{vdd/2})-4*u(v(q2)-{vdd/2}))
+Vreq req_src 0 PWL(0 0 {t_lap} 0 {t_lap+0.2n} {vdd})
 Rreq req_src lap_req 500
-Creq lap_req 0 0.2p
 
-* out load: accumulator enable gate and the inverter to the sequencer
+* lap counter on the falling edges of out, and the out load: the accumulator's enable gate and
+* the inverter to the sequencer
+.subckt lap_logic lap out laps_remain vdd
+Xcount0 out_n q0_n lap 0 0 vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
+Xcount0_inv q0 0 0 vdd vdd q0_n sky130_fd_sc_hd__inv_1
+Xcount1 q0_n q1_n lap 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+Xcount1_inv q1 0 0 vdd vdd q1_n sky130_fd_sc_hd__inv_1
+Xcount2 q1_n q2_n lap 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+Xcount2_inv q2 0 0 vdd vdd q2_n sky130_fd_sc_hd__inv_1
+Bremain remain_src 0 V={vdd}*u(v(lap)-{vdd/2})
++ *u({code}-0.5-u(v(q0)-{vdd/2})-2*u(v(q1)-{vdd/2})-4*u(v(q2)-{vdd/2}))
+Rremain remain_src laps_remain 500
+Cremain laps_remain 0 0.2p
 Xacc out vdd 0 0 0 0 vdd vdd acc_en sky130_fd_sc_hd__a22o_1
 Xseq out 0 0 vdd vdd out_n sky130_fd_sc_hd__inv_1
+.ends lap_logic
 
-Xdut t1 write_open lap lap_req flush out vdd vddl 0 vbn_mult vbp_mult multiplicand_register
+* The skewed line and the plain line run side by side on the same controls, each with its own
+* bias and lap counter, so one run gives both sets of figures.
+Xbias_skewed vdd vbn_skewed vcn_skewed bias_standin
+Xlaps_skewed lap out_skewed remain_skewed vdd lap_logic
+Xskewed t1 write_open lap lap_req remain_skewed flush out_skewed vdd vdd 0 vbn_skewed vcn_skewed
++ multiplicand_skewed_register
 
-.tran 10p {t_stop} 0 2n
-.save v(t1) v(out) v(code) v(hold) v(vdd) v(lap_req) v(xdut.e_logic) v(xdut.en) v(xdut.en_b) v(xdut.d) v(xdut.far) v(xdut.trig) v(lap)
+Xbias_plain vdd vbn_plain vcn_plain bias_standin
+Xlaps_plain lap out_plain remain_plain vdd lap_logic
+Xplain t1 write_open lap lap_req remain_plain flush out_plain vdd vdd 0 vbn_plain vcn_plain
++ multiplicand_plain_register
+
+* A 20 ps maximum step, from the convergence check.
+.tran 10p {t_stop} 0 20p
+.save v(t1) v(out_skewed) v(out_plain) v(code) v(held_level) v(pair_level) v(vdd) v(xskewed.en) v(xplain.en) v(lap)
 
 .control
 run
 let half = v(vdd)[0] / 2
-let hold_s = v(hold)[0] * 1e-9
-
-* full scale, from the long first write into the empty line
-meas tran full_scale_s TRIG v(t1) VAL=$&half RISE=1 TARG v(out) VAL=$&half RISE=1 TD=39n
-let full_scale_ns = full_scale_s * 1e9
-echo "full_scale_ns = $&full_scale_ns"
-
 let k = v(code)[0]
-meas tran t1_s TRIG v(t1) VAL=$&half RISE=2 TARG v(t1) VAL=$&half FALL=2
-let t_lap = 114e-9 + t1_s + 2e-9 + hold_s
-let worst = 0
-if k >= 1
-  meas tran rise_s WHEN v(out)=$&half RISE=1 TD=$&t_lap
-  meas tran fall_s WHEN v(out)=$&half FALL=1 TD=$&t_lap
-  let copy1_ns = (fall_s - rise_s) * 1e9
-  if abs(copy1_ns * 1e-9 - t1_s) > abs(worst)
-    let worst = copy1_ns * 1e-9 - t1_s
-  end
-  echo "copy1_ns = $&copy1_ns"
-end
-if k >= 2
-  meas tran rise_s WHEN v(out)=$&half RISE=2 TD=$&t_lap
-  meas tran fall_s WHEN v(out)=$&half FALL=2 TD=$&t_lap
-  let copy2_ns = (fall_s - rise_s) * 1e9
-  if abs(copy2_ns * 1e-9 - t1_s) > abs(worst)
-    let worst = copy2_ns * 1e-9 - t1_s
-  end
-  echo "copy2_ns = $&copy2_ns"
-end
-if k >= 3
-  meas tran rise_s WHEN v(out)=$&half RISE=3 TD=$&t_lap
-  meas tran fall_s WHEN v(out)=$&half FALL=3 TD=$&t_lap
-  let copy3_ns = (fall_s - rise_s) * 1e9
-  if abs(copy3_ns * 1e-9 - t1_s) > abs(worst)
-    let worst = copy3_ns * 1e-9 - t1_s
-  end
-  echo "copy3_ns = $&copy3_ns"
-end
-if k >= 4
-  meas tran rise_s WHEN v(out)=$&half RISE=4 TD=$&t_lap
-  meas tran fall_s WHEN v(out)=$&half FALL=4 TD=$&t_lap
-  let copy4_ns = (fall_s - rise_s) * 1e9
-  if abs(copy4_ns * 1e-9 - t1_s) > abs(worst)
-    let worst = copy4_ns * 1e-9 - t1_s
-  end
-  echo "copy4_ns = $&copy4_ns"
-end
-let lap_error_ps = worst * 1e12
+let is_held = v(held_level)[0]
+
+* band at the pin
+meas tran t1_rise WHEN v(t1)=$&half RISE=1
+meas tran t1_fall WHEN v(t1)=$&half FALL=1
+let t1_s = t1_fall - t1_rise
 let t1_ns = t1_s * 1e9
 echo "t1_ns = $&t1_ns"
-echo "lap_error_ps = $&lap_error_ps"
+
+* skewed line: full scale, the head's run from t1 to out less the hold
+meas tran out_rise1 WHEN v(out_skewed)=$&half RISE=1 TD=31n
+if is_held > 0.5
+  meas tran en_stop WHEN v(xskewed.en)=$&half FALL=1 TD=31n
+  meas tran en_resume WHEN v(xskewed.en)=$&half RISE=1 TD=$&en_stop
+  let full_scale_ns = (out_rise1 - en_resume + en_stop - t1_rise) * 1e9
+else
+  let full_scale_ns = (out_rise1 - t1_rise) * 1e9
+end
+echo "full_scale_ns = $&full_scale_ns"
+
+* skewed line: copies and their errors
+let previous = t1_s
+let pass_worst = 0
+let copy_worst = 0
+if k >= 1
+  meas tran rise_s WHEN v(out_skewed)=$&half RISE=1 TD=31n
+  meas tran fall_s WHEN v(out_skewed)=$&half FALL=1 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "copy1_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 2
+  meas tran rise_s WHEN v(out_skewed)=$&half RISE=2 TD=31n
+  meas tran fall_s WHEN v(out_skewed)=$&half FALL=2 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "copy2_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 3
+  meas tran rise_s WHEN v(out_skewed)=$&half RISE=3 TD=31n
+  meas tran fall_s WHEN v(out_skewed)=$&half FALL=3 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "copy3_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 4
+  meas tran rise_s WHEN v(out_skewed)=$&half RISE=4 TD=31n
+  meas tran fall_s WHEN v(out_skewed)=$&half FALL=4 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "copy4_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+let copy1_skewed = 0
+meas tran rise_s WHEN v(out_skewed)=$&half RISE=1 TD=31n
+meas tran fall_s WHEN v(out_skewed)=$&half FALL=1 TD=31n
+let copy1_skewed = fall_s - rise_s
+let pass_error_ps = pass_worst * 1e12
+let copy_error_ps = copy_worst * 1e12
+echo "pass_error_ps = $&pass_error_ps"
+echo "copy_error_ps = $&copy_error_ps"
+
+* plain line: full scale, the head's run from t1 to out less the hold
+meas tran out_rise1 WHEN v(out_plain)=$&half RISE=1 TD=31n
+if is_held > 0.5
+  meas tran en_stop WHEN v(xplain.en)=$&half FALL=1 TD=31n
+  meas tran en_resume WHEN v(xplain.en)=$&half RISE=1 TD=$&en_stop
+  let full_scale_ns = (out_rise1 - en_resume + en_stop - t1_rise) * 1e9
+else
+  let full_scale_ns = (out_rise1 - t1_rise) * 1e9
+end
+echo "plain_full_scale_ns = $&full_scale_ns"
+
+* plain line: copies and their errors
+let previous = t1_s
+let pass_worst = 0
+let copy_worst = 0
+if k >= 1
+  meas tran rise_s WHEN v(out_plain)=$&half RISE=1 TD=31n
+  meas tran fall_s WHEN v(out_plain)=$&half FALL=1 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "plain_copy1_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 2
+  meas tran rise_s WHEN v(out_plain)=$&half RISE=2 TD=31n
+  meas tran fall_s WHEN v(out_plain)=$&half FALL=2 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "plain_copy2_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 3
+  meas tran rise_s WHEN v(out_plain)=$&half RISE=3 TD=31n
+  meas tran fall_s WHEN v(out_plain)=$&half FALL=3 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "plain_copy3_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+if k >= 4
+  meas tran rise_s WHEN v(out_plain)=$&half RISE=4 TD=31n
+  meas tran fall_s WHEN v(out_plain)=$&half FALL=4 TD=31n
+  let copy = fall_s - rise_s
+  let copy_ns = copy * 1e9
+  echo "plain_copy4_ns = $&copy_ns"
+  if abs(copy - previous) > abs(pass_worst)
+    let pass_worst = copy - previous
+  end
+  if abs(copy - t1_s) > abs(copy_worst)
+    let copy_worst = copy - t1_s
+  end
+  let previous = copy
+end
+let copy1_plain = 0
+meas tran rise_s WHEN v(out_plain)=$&half RISE=1 TD=31n
+meas tran fall_s WHEN v(out_plain)=$&half FALL=1 TD=31n
+let copy1_plain = fall_s - rise_s
+let pass_error_ps = pass_worst * 1e12
+let copy_error_ps = copy_worst * 1e12
+echo "plain_pass_error_ps = $&pass_error_ps"
+echo "plain_copy_error_ps = $&copy_error_ps"
+
+* hold error: the first copy against the same band written with no hold
+if v(pair_level)[0] > 0.5
+  set held_skewed = $&copy1_skewed
+  set held_plain = $&copy1_plain
+  alterparam held=0
+  reset
+  run
+  let half = v(vdd)[0] / 2
+  meas tran rise_s WHEN v(out_skewed)=$&half RISE=1 TD=31n
+  meas tran fall_s WHEN v(out_skewed)=$&half FALL=1 TD=31n
+  let hold_error_ps = ($held_skewed - (fall_s - rise_s)) * 1e12
+  echo "hold_error_ps = $&hold_error_ps"
+  meas tran rise_s WHEN v(out_plain)=$&half RISE=1 TD=31n
+  meas tran fall_s WHEN v(out_plain)=$&half FALL=1 TD=31n
+  let hold_error_ps = ($held_plain - (fall_s - rise_s)) * 1e12
+  echo "plain_hold_error_ps = $&hold_error_ps"
+end
 .endc
 
 .end
