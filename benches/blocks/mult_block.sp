@@ -21,7 +21,8 @@ Vpair pair_level 0 {hold_pair}
 * bias stand-in, one for each line
 * The host's 0.5 uA sets vbn in one starver unit. vcn sits one cascode unit above a poly
 * resistor of about 420 kohm, which puts the drain of a unit starver under a unit cascode
-* about 0.22 V up at every corner, 0.1 V above its saturation voltage.
+* about 0.22 V up at every corner, 0.1 V above its saturation voltage. The line's cascodes are a
+* quarter of the starvers' width, so its starver drains sit lower than that.
 .subckt bias_standin vdd vbn vcn
 Iref vdd vbn 0.5u
 Xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -77,7 +78,8 @@ Xlaps_plain lap out_plain remain_plain vdd lap_logic
 Xplain t1 write_open lap lap_req remain_plain flush out_plain vdd vdd 0 vbn_plain vcn_plain
 + multiplicand_plain_register
 
-* A 20 ps maximum step, from the convergence check.
+* A 20 ps maximum step. Halving it together with reltol moves the laps by less than 1 ps but the
+* first copy after a hold by tens of picoseconds, so the held figures are not converged yet.
 .tran 10p {t_stop} 0 20p
 .save v(t1) v(out_skewed) v(out_plain) v(code) v(held_level) v(pair_level) v(vdd) v(xskewed.en) v(xplain.en) v(lap)
 
