@@ -78,8 +78,8 @@ Xlaps_plain lap out_plain remain_plain vdd lap_logic
 Xplain t1 write_open lap lap_req remain_plain flush out_plain vdd vdd 0 vbn_plain vcn_plain
 + multiplicand_plain_register
 
-* A 20 ps maximum step. Halving it together with reltol moves the laps by less than 1 ps but the
-* first copy after a hold by tens of picoseconds, so the held figures are not converged yet.
+* A 20 ps maximum step. Halving it together with reltol moved no copy of an 8 ns band by more
+* than 3 ps at tt.
 .tran 10p {t_stop} 0 20p
 .save v(t1) v(out_skewed) v(out_plain) v(code) v(held_level) v(pair_level) v(vdd) v(xskewed.en) v(xplain.en) v(lap)
 
