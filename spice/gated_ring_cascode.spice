@@ -2,7 +2,7 @@
 
 .subckt gated_ring_cascode en out vddl vss vbn vcn vbp vcp
 * The rising edge of every ramp is a reset, so the period is set by five falling ramps at the
-* nfet current alone. vbp and vcp are kept at the pins for the shared interface and are not used.
+* nfet current alone. vbp and vcp are kept at the pins so every leg has the same four lines, and are not used.
 
 * arming
 * The dumps are cut while en is low, and each starver's source node then collapses. It takes
