@@ -315,3 +315,152 @@ delay (a cell started without it took about 3 ns against 0.8 ns), and the enable
 drain leaves saturation over the last part of the ramp. These figures come from block testbenches of
 the schematic run outside the project, which are not committed. The line keeps its plain cells. A cell whose
 delay is the ramp alone, with no jump, has to come first, and steering can only help after that.
+
+Cascode bias tree, first cut
+----------------------------
+
+The new tree (``spice/bias_cascode.spice``) has one wide-swing cascode core at the 0.5 uA
+reference, three legs (ring, multiplicand, and one for both accumulators), each with ``vbn``,
+``vcn``, ``vbp`` and ``vcp`` lines behind 200 kohm and a MIM, and a wake boost made of a
+pre-scaler at eight units and a boost core at two hundred, fed from the core through cascoded
+copies. Four failures were met and mended on the way:
+
+- The core locked with ``vbn`` near the supply, because the ``vcn`` generator was fed from ``vbp``
+  and closed a loop through the cascodes, and an nfet ``iref`` switch capped ``vbn`` at 1.15 V.
+  The generator is now fed from ``vbn`` alone and ``iref`` enters through a transmission gate.
+- A cascode gate generator made of one triode device needed 31 um of gate, about 120 ns a time
+  constant, so the boost could not settle. A triode device in series with a poly resistor is faster
+  and keeps the starver's margin flat over the corners (about 120 to 130 mV).
+- A ``mult`` parameter on ``res_high_po`` does not put resistors in parallel in ngspice, and ``m``
+  does.
+- The boost gates kicked the lines when they opened and leaked a few nA into the 200 kohm lines at
+  ``ff_hot`` when off, which left about 1 % offsets. Each boost path is now a long and a short gate
+  that open in turn, with a dummy of a third of the short gate's width.
+
+It still misses the wake at two corners. ``bias_block`` first read each leg's final value at the
+end of its 8.2 us run, which at ``ss_cold`` was still 120 to 135 mV short of the operating point on
+the ``vcn`` lines, so its first figures there (7716 ns) were wrong. It now takes the final values
+from the operating point with ``pd`` low. On that footing (``signoff sim``, schematic, reltol
+1e-4, 1 ns maximum step, gear) every leg settles within 0.1 % in 847 ns at ``tt``, while at
+``ss_cold`` the legs are still 3.85 % off after 8.2 us and at ``ff_hot`` 0.128 % off. At
+``ss_cold`` ``vcn`` sits at 0.99 V on a 1.62 V supply, where neither half of a transmission gate
+conducts (the pfet threshold is about 1.0 V there and the nfet's, with body effect, about 0.85 V),
+so the ``vcn`` lines stall 130 to 200 mV low and pull the core when the legs join. At ``ff_hot``
+off boost gates leak into the 200 kohm lines. The static current is 1.81 uA at ``tt``.
+
+Two more attempts at the corner wake failed:
+
+- Pfet pass gates with their wells on the boost side brought the ``ss_cold`` residual to 1.42 %,
+  but forward-biased at ``tt`` once the boost core stopped and pulled ``vcn`` down 27 mV. With the
+  join and hold wells on the core side and the boost wells on the line side, ``ss_cold`` came to
+  1.05 % and ``tt`` to 1234 ns.
+- A slice of the boost core's own ``vcn`` generator at each line (100 branches, cut at its source
+  and at its foot, where a plain switch conducts) brought the ``vcn`` lines within about 1 mV at the
+  end of the boost at ``ss_cold``, but every way of cutting it kicked the lines by 1 to 15 mV, and
+  the wider ``vbn`` gates it needed injected 0.07 mV at ``tt``. The best variant ended within the
+  band at ``ss_cold`` only after 6650 ns, and took 4386 ns at ``tt``. It was not committed.
+
+These are three recorded attempts, so ``wake`` stays on the pending list with the tree's best
+figure. A ``vcn`` boost path that needs no pass gate near 1 V is the next thing to try.
+
+Cascoded gated ring, first cut
+------------------------------
+
+The first cascoded ring had eight-unit starvers of the core's length under cascodes from the ring
+leg, with the switches at the output. Its period was 7.96 ns at ``tt``, 11.52 ns at ``ss_cold``
+(+45 %) and 9.71 ns at ``ff_hot`` (+22 %) in ``ring_cascode_block`` (``signoff sim``, schematic,
+20 ps maximum step), outside the -20 to +35 % budget, and its first cycles were short (6.69, 7.36,
+8.87 and 8.92 ns at ``tt``). The output switches shared charge with the cascode drains, and the
+slow starved tail then crossed the plain restoring inverters' dead zone, which took 0.55 to 0.62 ns
+at ``ss_cold``. With the switches at the rails the ring stalled at mid-supply, where both starved
+currents balance while both switches conduct, and starving both edges left the pfet cascodes'
+drain capacitance setting a floor near 12 ns.
+
+The ring now starves only the falling ramp. Each stage steers a running 14 uA nfet current from a
+dump to its ramp, the rising edge is a reset, and a restoring pair follows each ramp. The dumps are
+cut while ``en`` is low, and stage 0 starts three slow inverters after ``en``, because each
+starver's source needs about 1 ns to recover and the first period came out 9 % short without the
+delay. Its period is 7.74 ns at ``tt``, 7.55 ns at ``ss_cold`` (-2.4 %) and 8.50 ns at ``ff_hot``
+(+9.8 %), and the first four periods at ``tt`` agree within 16 ps (``signoff sim`` of
+``ring_cascode_block``, schematic). Half the step and half the tolerance moved the period by 2.5 to
+4.8 ps. Hysteresis in the restoring stages was tried and dropped: it moved the trip points and the
+period went to 17 ns.
+
+Armed and steered accumulator ramp cell
+---------------------------------------
+
+This third rule-built cell (``spice/accumulator_ramp.spice``, 37 MOS) has a 60-unit nfet starver
+at 30 uA, a 60-unit cascode to a 66 fF ramp MIM and an identical cascode to a dump. Enable switches
+next to the starver drain steer the current between the ramp path and a hold dump, a data switch
+next to each cascode source keeps a cell that has not started isolated, and an arming dump of the
+same stack runs from the start of the cell before until the cell's own output has switched. A
+``park`` input cuts every dump for a long hold. A ratioed detector (nfet w=2.5 l=0.5, sigma_Vm 3.0
+mV) gated by E restores the ramp. Sixteen cells give 132.4 ns at ``tt``, 126.3 ns at ``ss_cold``
+and 147.5 ns at ``ff_hot``. Six failures were mended on a five-cell line at ``tt``:
+
+- With the switches ordered starver, data, E, the hold dump pulled the floating cascode source of a
+  cell that had not started, and the next two cells ran 140 to 330 ps fast. The E switches now sit
+  at the starver drain and the data switch at the cascode source.
+- The 60-unit cascode's source rose about 0.2 V at every stop, taking about 20 fC from the ramp,
+  and the detector tripped early on the dip (up to -1.6 ns). A kick capacitor now lifts the running
+  cell's cascode source past cut-off during a hold and returns it before the resume.
+- A current-source detector load gated at its source leaked into the detector node during a hold
+  (-0.5 to -2.7 ns), a cascoded load lost its source charge (+1.2 ns), and an ungated ratioed
+  inverter lagged the ramp by about 1 ns and caught up during holds (-1.1 ns).
+- Channel charge from the enable edges drove the switch mid nodes to about -0.5 V and turned on a
+  data switch that should have been off. Half-size dummy switches cancel it.
+- Kicking every started cell made the finished cells' cascodes conduct backwards into ``vcn``
+  (-0.7 to -2.2 ns). Only the running cell is kicked now.
+- Flush pull-ups of w=2 lost to the starver, so a flush crept through the line at about 10 ns a
+  cell. They are w=6 now.
+
+The cell still misses every row by 10 to 80 times. On the bench's bias of kit devices
+(``signoff sim``, schematic, reltol 1e-4, 200 ps maximum step) 24 stops across one cell gave a hold
+spread of 661, 681 and 813 ps and a fixed part of -208, -52 and -692 ps at ``tt``, ``ss_cold`` and
+``ff_hot`` (``acc_block``), a 10 us parked hold drooped -569, +8306 and +3303 ps, and a write after
+it differed by +310, -9668 and +5429 ps (``acc_hold``). The main cause is the shared ``vcn`` line.
+Every ramp swing pulls it through the cascode's overlap capacitance, about 16 fC a cell, and the
+bias takes microseconds to recover, so the speed of a cell depends on how the line has run over the
+last few microseconds: the reads drifted by 3.9 ns at ``tt`` and 30 ns at ``ss_cold`` over one
+bench. With ideal ``vbn`` and ``vcn`` six stops at ``tt`` gave a 14.6 ps spread and a +143 ps fixed
+part (a scratch deck, not committed). The figures also follow the solver: reltol 1e-3 with
+``xtrtol`` 7 moved the hold error by 215 ps against 1e-4 (``acc_convergence``), so none of them is
+converged to 10 ps. A ``vcn`` line that the ramps do not drag, or a coupling of opposite sign, is the
+next step.
+
+Skewed multiplicand line with two nfet ramps a cell
+---------------------------------------------------
+
+This fourth skewed line (``spice/multiplicand_skewed.spice``, 33 MOS a cell, 44 cells) times every
+edge on an nfet discharge: each inverting cell has one ramp for an edge arriving on its main input
+and one for its complement, each precharged to the supply and discharged by a main path of 40
+units (20 uA) from the cell before and a side path of 20 units from the cell two back. A latch
+pulled up by the ramps restores them. Its cell delay is 0.42 ns at ``tt``, 0.55 ns at ``ss_cold``
+and 0.33 ns at ``ff_hot`` on ten-cell lines. Four failures were mended:
+
+- With the pull-downs of the latch made weak so that a ramp's pfet could win, an output could not
+  fall. Each pull-down is now cut while the input that starts its ramp is active.
+- With the steer below the cascode, the cascode source recovered slowly after a pass, so a tail
+  started from another level than a head, and narrow bands shrank about 60 ps a cell. The steer
+  now sits above the cascode.
+- A 1 um precharge stack could not refill a tail ramp in time at ``ss_cold`` and lost the 2 ns
+  band. It is 4 um now.
+- Cascodes of the starver's unit count kept the cell near 0.55 to 0.6 ns whatever the MIM, from
+  their overlap and junction capacitance, so the cascodes are a quarter of the starver's units.
+  Their margin above saturation has not been measured.
+
+Two kit facts cost time here. An nfet of l=0.15 with 2 to 3.5 um fingers falls in a bin with a
+negative mobility at ``ff_hot``, so the enable driver uses single-finger devices. A ``.if`` in a
+deck broke the kit's capacitor parameters in ngspice, so the bench runs the skewed and the plain
+line side by side instead of swapping them.
+
+The line keeps laps within 1.5 ps at ``tt`` and 9.2 ps at ``ff_hot`` for 2, 8 and 12 ns bands, but
+misses the rest (``mult_block`` on the schematic, reltol 1e-4, 20 ps maximum step; 10 ps and 5e-5
+moved no copy by more than 2.4 ps). The first pass adds +47 ps at 8 ns and +103 ps at 2 ns at
+``tt``, from the write path (two inverters for ``d`` and one for ``d_b``) and from the last cell's
+slower output. The band's hold is off by 15 to 106 ps over four stop positions against 15 ps,
+because the stop switch below the cascode cuts the cascode off at every stop and the number of live
+paths depends on where the edge stopped. At ``ss_cold`` the band is lost after its hold. The plain
+line of the same delay did no worse on the hold (-76 to +69 ps), so the skew's averaging is not
+shown. The same deck run through ``signoff sim`` (which sets ngspice's ``hsa`` compatibility mode)
+gave an 8 ns copy 70 ps longer than on a header without it, which is not understood yet.
