@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification and the plan. A second reading of the plan added two cases (R1 and R2), and the review
-after the first transistor cut added cases 19 to 34. The table keeps each
+after the first transistor cut added cases 19 to 34, and the review after the third landing added
+cases 35 to 51. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it in this project today. "Not built
 yet" names the part that will bring the test. Rows, benches and configurations are those of
 ``signoff/sahmac.toml``.
@@ -240,3 +241,110 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - minor
      - Y's read is gated by the level of its full flag.
      - ``modes`` row case 9 (``clear`` with code 0 on an empty sum, no ``out`` pulse)
+   * - 35
+     - Cells dominated by their parasitics: timing MIMs of 8 to 14 fF beside starver drains of 3 to 10
+       fF at about 4 uA, so a hold moves about 5 fC, 1.2 ns.
+     - serious
+     - Ramp cells of about 30 uA into a dominant MIM. The accumulator ramp cell runs 30 uA into 66 fF,
+       and the skewed multiplicand cell 20 uA plus a 10 uA side path into about 40 fF.
+     - ``acc_block`` and ``mult_block``, not yet rows (``accumulator_block_rows`` and
+       ``multiplicand_block_rows`` in ``signoff/pending``)
+   * - 36
+     - A hold at the hand-over between two cells does not stop, and one stop in eight gave up to +941
+       ps.
+     - serious
+     - Cells armed before their input, so a start only steers a running current, with the restoring
+       stage gated by E.
+     - ``acc_block``, 24 stops across one cell with the trip point and the next cell's start. Missed:
+       661 to 813 ps of spread on the bench bias, 14.6 ps on an ideal bias (``doc/failures.rst``)
+   * - 37
+     - A fixed offset on every hold adds up over the holds between copies.
+     - serious
+     - The fixed part is budgeted at 20 ps and printed apart from the spread.
+     - ``acc_block`` prints ``hold_fixed_ps`` (pending, -52 to -692 ps)
+   * - 38
+     - Polarity, ungated finish devices, restoring stages without gain at ``ss_cold`` and skewed
+       cascode lines in the multiplicand line.
+     - serious
+     - Every edge of the skewed line is an nfet discharge of a precharged ramp, restored by a latch
+       that trips near one threshold, with the pull-ups and foot gated by E from one driver.
+     - ``mult_block`` at every corner (pending, the 2 ns band is lost at ``ss_cold``)
+   * - 39
+     - Stops between laps add 35 to 300 ps a lap.
+     - serious
+     - The skewed register holds the band once and laps back to back with E held by ``laps_remain``.
+       The sequencer's output for it comes with the line's move into the macro.
+     - ``mult_block`` (laps after the first within 3.3 ps at ``tt``), ``sequencer_bench`` when the
+       sequencer changes
+   * - 40
+     - A band narrower than two cell delays shrinks.
+     - serious
+     - Cells of 0.42 ns at ``tt`` and 0.55 ns at ``ss_cold``, and a 4 um precharge stack that refills
+       a tail ramp in time.
+     - ``mult_block`` 2 ns band (pending, lost at ``ss_cold`` after its hold)
+   * - 41
+     - Dump current in a held sum costs 54 uW.
+     - serious
+     - The accumulator cell's dumps flow only from the start of the cell before until the cell has
+       switched, and a ``park`` input cuts them across a long hold.
+     - ``acc_hold`` write after a 10 us parked hold (pending), ``mac_power`` with idle stretches
+       (``mac_power_idle_before``)
+   * - 42
+     - Droop through short-channel devices on a ramp.
+     - serious
+     - Every device off on a ramp during a hold is long or stacked (stacked w=6 l=0.5 flush pull-ups,
+       l=1 enable switches).
+     - ``acc_hold`` droop (pending, dominated by the bias drift), ``hold_droop`` on the first-cut
+       register
+   * - 43
+     - Bias kick-back along a line.
+     - serious
+     - 5 pF on every line of the multiplicand and accumulator legs of the cascode tree. Not enough:
+       every accumulator ramp swing drags ``vcn`` by about 16 fC, and the drift reaches nanoseconds.
+     - ``acc_block`` (pending), and a kick deck of the tree at ``tt`` (3.6 mV peak for 16 starver
+       steps, not committed)
+   * - 44
+     - X and Y still on separate legs.
+     - serious
+     - The cascode tree has one leg for both accumulators.
+     - ``mismatch`` once the tree is in the macro (``rebuilt_cells_in_macro``)
+   * - 45
+     - CI cannot land on a 2-core machine.
+     - serious
+     - The conditioner fault now aims at a row on the conditioner's own bench instead of a whole op.
+       The op's cost waits for cells that converge at reltol 1e-3 with ``xtrtol`` 7.
+     - CPU figures in the README, ``op_cpu_budget`` in ``signoff/pending``
+   * - 46
+     - Cell delay spread at ``ss_cold`` beyond its budget.
+     - minor
+     - Budget of -20 to +35 %.
+     - ``ring_period`` row at every corner (7.55 to 8.50 ns), ``acc_block`` full scale (-4.6 to +11.4
+       % of ``tt``)
+   * - 47
+     - Arming and dumps break the power limit.
+     - serious
+     - Arming inside a line from the cell before, the first cell's ``arm`` from the sequencer one step
+       ahead, and the dump energy budgeted.
+     - ``mac_power`` with an idle stretch before and after the op (``mac_power_idle_before``)
+   * - 48
+     - Switching the starver gates is a wake in every op.
+     - serious
+     - Starver gates and bias lines are never switched in the new cells and ring. A long hold parks
+       the dumps instead.
+     - ``acc_hold`` write 30 ns after a 10 us parked hold (pending)
+   * - 49
+     - The error sums left out terms.
+     - serious
+     - Every term counted as often as the copies carry it. The skewed register writes ``t1`` through
+       the lap's data select and first cell.
+     - ``single_mac`` at 2 ns, ``mult_block`` first pass (pending, +47 to +103 ps)
+   * - 50
+     - The chosen cell delay loses the 2 ns band at ``ss_cold``.
+     - serious
+     - Multiplicand cell of at most 0.6 ns at the slowest corner (0.55 ns).
+     - ``mult_block`` 2 ns band at every corner (pending), ``two_mac`` pair 1
+   * - 51
+     - Device and CPU budgets below what the rules imply.
+     - serious
+     - Devices counted from the netlists: 37 MOS an accumulator cell and 33 a multiplicand cell.
+     - Device count and CPU in the README, ``op_cpu_budget``
