@@ -274,7 +274,7 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - The skewed register holds the band once and laps back to back with E held by ``laps_remain``.
        The sequencer's output for it comes with the line's move into the macro.
-     - ``mult_block`` (laps after the first within 3.3 ps at ``tt``), ``sequencer_bench`` when the
+     - ``mult_block`` (laps after the first within 1.5 ps at ``tt``), ``sequencer_bench`` when the
        sequencer changes
    * - 40
      - A band narrower than two cell delays shrinks.

@@ -454,8 +454,8 @@ negative mobility at ``ff_hot``, so the enable driver uses single-finger devices
 deck broke the kit's capacitor parameters in ngspice, so the bench runs the skewed and the plain
 line side by side instead of swapping them.
 
-The line keeps each lap after the first within 3.3 ps at ``tt`` (2, 8 and 12 ns bands) and 9.2 ps at
-``ff_hot`` (2 ns), but
+The line keeps each lap after the first within 1.5 ps at ``tt`` (8 ns; 2 and 12 ns bands gave 1.5 and
+3.3 ps with an earlier enable driver) and 9.2 ps at ``ff_hot`` (2 ns), but
 misses the rest (``mult_block`` on the schematic, reltol 1e-4, 20 ps maximum step; 10 ps and 5e-5
 moved no copy by more than 2.4 ps). The first pass adds +47 ps at 8 ns and +103 ps at 2 ns at
 ``tt``, from the write path (two inverters for ``d`` and one for ``d_b``) and from the last cell's

@@ -63,6 +63,38 @@ not built yet.
 The macro holds 1006 MOS devices of its own and 53 kit cells at the logic boundary, which add
 274 more (counted from the `tt` netlist of `mac_one`).
 
+Rebuilt blocks
+--------------
+
+The blocks below are the next cut of the time registers, the bias and the ring, built to the
+cell rules of the plan (a dominant ramp at about 30 uA, cells armed and steered so that a start is
+the same event as a resume, one leg for both accumulators, cascoded starvers of one length). They
+run only in their block benches so far, because none of the time-register cells meets its block
+rows yet, and the macro still uses the first cut. Every figure is from `signoff sim` of the named
+bench on the schematic at reltol 1e-4. The accumulator and multiplicand benches run on a bench bias
+of kit devices fed by the ideal 0.5 uA reference, the others on `bias_cascode_tree`.
+
+| Block and figure | Budget | `tt` | `ss_cold` | `ff_hot` | Bench |
+|---|---|---|---|---|---|
+| `gated_ring_cascode` period (`ring_period` row) | 8 ns, -20 to +35 % | 7.74 ns | 7.55 ns | 8.50 ns | `ring_cascode_block` |
+| `bias_cascode_tree` wake, every leg within 0.1 % | 1000 ns | 847 ns | not settled by 8.2 us (3.85 % off) | not settled by 8.2 us (0.128 % off) | `bias_block` |
+| `bias_cascode_tree` static current with the reference | 2 uA | 1.81 uA | 1.80 uA | 2.79 uA | `bias_block` |
+| `accumulator_ramp_line` full scale, 16 cells | 128 ns, -20 to +35 % | 132.4 ns | 126.3 ns | 147.5 ns | `acc_block` |
+| Accumulator hold spread over 24 stops | 10 ps | 661 ps | 681 ps | 813 ps | `acc_block` |
+| Accumulator hold, fixed part | 20 ps | -208 ps | -52 ps | -692 ps | `acc_block` |
+| Accumulator droop, 10 us parked | 15 ps | -569 ps | +8306 ps | +3303 ps | `acc_hold` |
+| Accumulator write 30 ns after a 10 us parked hold | 10 ps | +310 ps | -9668 ps | +5429 ps | `acc_hold` |
+| `multiplicand_skewed_line` full scale, 44 cells | 17.5 ns at `tt`, 14 ns at the fastest | 19.3 ns | not measured | 14.6 ns | `mult_block` |
+| Skewed line, each lap after the first | 10 ps | 1.5 ps (8 ns) | band lost | 9.2 ps (2 ns) | `mult_block` |
+| Skewed line, first pass of an 8 ns band | 10 ps | +47 ps | not measured | not measured | `mult_block` |
+| Skewed line, band hold over four stops | 15 ps | 15 to 106 ps | not measured | not measured | `mult_block` |
+
+The ring and the tree's wake at `tt` meet their budgets. The accumulator cell misses mainly because
+every ramp swing drags the shared cascode gate line, whose recovery takes microseconds, and its
+figures also move by 215 ps between reltol 1e-3 with `xtrtol` 7 and 1e-4 (`acc_convergence`). On
+ideal `vbn` and `vcn` six stops at `tt` gave a 14.6 ps spread (a scratch deck). `doc/failures.rst`
+has each block's failures and `signoff/pending` their rows.
+
 How the benches run
 -------------------
 
