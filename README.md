@@ -33,7 +33,8 @@ Results
 -------
 
 Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit ccc6bbb; the others
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 8bc2a1e (the macro's
+figures are the same as at ccc6bbb, since its circuit has not changed); the others
 from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
 of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
@@ -58,7 +59,8 @@ not built yet.
 | Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block`, first cut at the default tolerance |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
-| `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.48 ps `tt`, 0.98 ps `ss_cold`, -1.90 ps `ff_hot`, met | `signoff sim` of `conditioner_block` |
+| `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.48 ps `tt`, 0.98 ps `ss_cold`, -1.90 ps `ff_hot`, met | CI, `conditioner_block` |
+| `ring_period` (project row), the cascoded ring of "Rebuilt blocks" | 6.4 to 10.8 ns | 7.74 ns `tt`, 7.55 ns `ss_cold`, 8.50 ns `ff_hot`, met | CI, `ring_cascode_block` |
 
 The macro holds 1006 MOS devices of its own and 53 kit cells at the logic boundary, which add
 274 more (counted from the `tt` netlist of `mac_one`).
@@ -128,6 +130,8 @@ fault's rerun. That is 3.5 times the plan's 180 CPU-minutes, and about five hour
 machine. On this eight-core machine, with eight runs at a time and one thread each, `.ci/run` at
 1ef4ad0 took 109 minutes, 96 of them in the spec check and 12 in the planted faults' reruns, and at
 ccc6bbb 113 minutes (104 and 9), sharing the cores with two block-level runs for most of that time.
+At 8bc2a1e, with the conditioner fault aimed at its own bench, it took 83 minutes: 82.6 for the spec
+check and 7 seconds for the faults, sharing one core with a block-level run throughout.
 
 The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
