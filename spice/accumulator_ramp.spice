@@ -3,15 +3,22 @@
 * The starver always runs. Its current is steered by "in" between the arming dump and the
 * steer node, and by en between the ramp and the hold dump, so a start and a resume are the
 * same event and en reaches the steer only through the line's own driver. Every path from the
-* starver drain to a cascode source is the same stack of switches, so the drain sits at its
-* running level whichever path conducts.
+* starver drain to a cascode source is the same stack of three switches, so the drain sits at
+* its running level whichever path conducts.
+*
+* The starver gates and the cascode gates hang on lines of about 5 pF that recover over
+* microseconds, and a full scale moves by about 1.4 % for each mV on vbn. Every cell therefore
+* keeps the gate charge on both lines constant: exactly two starvers run at any time outside a
+* park (a hand-over arms one cell as it cuts another), no cascode is ever cut from its drain,
+* and a mirror device takes back the channel that the ramp cascode forms once its ramp is low.
 .subckt accumulator_ramp_cell in in_b prev_b out out_b en en_b kick live_b flush_b vddl vss vbn vcn
 
 * starver and steering
 Xstarve drain vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58    $ 60 units, 30 uA
 Xrun drain en run_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ long, with the data switch the leak path of a held ramp
 Xrun_dummy run_mid en_b run_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ half size, takes back the channel charge of the run switch
-Xdata run_mid in run_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdata run_mid in run_join vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xrun_cut run_join out_b run_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ stops the starver as the cell switches, in step with the next arm
 Xcascode ramp vcn run_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58    $ 60 cascode units
 
 * cascode kick
@@ -31,24 +38,43 @@ Xkick_done kick_plate out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122
 * source floating through every hold and its ramp is never touched.
 Xhold drain en_b hold_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xhold_dummy hold_mid en hold_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xdata_hold hold_mid in dump_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdata_hold hold_mid in dump_join vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * arming dump, the same stack
 Xidle1 drain in_b idle vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xidle2 idle in_b dump_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xidle2 idle in_b dump_join vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* dump cascode and its cuts
+* dump cascode and its cut
 * The dump is open only from the start of the cell before until this cell has switched, and
-* never while the line is parked.
-Xdump dump_top vcn dump_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
-Xdone dump_top out cut_a vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xarm cut_a prev_b cut_b vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xlive cut_b live_b vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* never while the line is parked. The cut sits under the cascode, whose drain stays on vddl: a
+* cascode cut from its drain falls into triode and takes about 40 fC from vcn.
+Xdump vddl vcn dump_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+Xcut dump_join dump_on dump_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdone dump_on out cut_a vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xarm cut_a prev_b cut_b vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xlive cut_b live_b vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xdone_n dump_on out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xarm_n dump_on prev_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xlive_n dump_on live_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* cascode mirror
+* A copy of the ramp cascode whose drain falls as the ramp falls and rises as this cell
+* switches, so its channel empties while the ramp cascode's fills. Its source floats like the
+* ramp cascode's before a start.
+Xmirror mirror vcn mirror_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+Xmirror_p mirror out_b vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xmirror_n mirror out_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ramp
 Xtiming ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1    $ 8 ns with the cascode drain and the detector gate
 Xflush1 ramp flush_b flush_mid vddl sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58    $ stacked long pair, the held ramp leaks through it; wins over the starver while a flush runs
 Xflush2 flush_mid flush_b vddl vddl sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* finish
+* Once the starver is cut, a weak pull-down gated by en takes the ramp well below the trip
+* point, so the detector draws no crowbar current.
+Xfinish1 ramp out finish vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Xfinish2 finish en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * detector
 * A ratioed inverter on the ramp: the long nfet sets the trip point near one threshold, which
@@ -75,6 +101,25 @@ Xr3ne r3n en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3
 
 .ends accumulator_ramp_cell
 
+* Line end dump
+* A starver and dump like a cell's. Two of them keep two starvers running after the last cell
+* has switched, and through the flush until the first two cells re-arm.
+.subckt accumulator_ramp_end prev_b d live_b vddl vss vbn vcn
+Xstarve drain vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+Xpath1 drain on mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath2 mid1 vddl mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xpath3 mid2 vddl dump_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdump vddl vcn dump_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+
+* on = (prev or not d) and live
+Xon_p1 on prev_b on_mid vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xon_p2 on d on_mid vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xon_p3 on_mid live_b vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xon_n1 on prev_b on_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xon_n2 on_low d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xon_n3 on live_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+.ends accumulator_ramp_end
+
 * Line of 16 cells. The bias lines carry their own decoupling, because every enable edge
 * and every start kicks them through the gates of all 16 cells.
 .subckt accumulator_ramp_line d d_b far en en_b kick live_b flush_b vddl vss vbn vcn
@@ -94,6 +139,8 @@ Xc13 x12 x12_b x11_b x13 x13_b en en_b kick live_b flush_b vddl vss vbn vcn accu
 Xc14 x13 x13_b x12_b x14 x14_b en en_b kick live_b flush_b vddl vss vbn vcn accumulator_ramp_cell
 Xc15 x14 x14_b x13_b x15 x15_b en en_b kick live_b flush_b vddl vss vbn vcn accumulator_ramp_cell
 Xc16 x15 x15_b x14_b far x16_b en en_b kick live_b flush_b vddl vss vbn vcn accumulator_ramp_cell
+Xend1 x15_b d live_b vddl vss vbn vcn accumulator_ramp_end
+Xend2 x16_b d live_b vddl vss vbn vcn accumulator_ramp_end
 
 * decoupling
 Xdecouple_bn vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF
