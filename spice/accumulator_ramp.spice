@@ -18,7 +18,7 @@ Xstarve drain vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.5
 Xrun drain en run_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ long, with the data switch the leak path of a held ramp
 Xrun_dummy run_mid en_b run_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58    $ half size, takes back the channel charge of the run switch
 Xdata run_mid in run_join vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xrun_cut run_join out_b run_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ stops the starver as the cell switches, in step with the next arm
+Xrun_cut run_join run_ok run_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58    $ stops the starver as the cell switches, in step with the next arm
 Xcascode ramp vcn run_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58    $ 60 cascode units
 
 * cascode kick
@@ -46,16 +46,29 @@ Xidle2 idle in_b dump_join vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 
 * dump cascode and its cut
 * The dump is open only from the start of the cell before until this cell has switched, and
-* never while the line is parked. The cut sits under the cascode, whose drain stays on vddl: a
+* never while the line is parked or flushed. The cut sits under the cascode, whose drain stays on vddl: a
 * cascode cut from its drain falls into triode and takes about 40 fC from vcn.
 Xdump vddl vcn dump_source vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 Xcut dump_join dump_on dump_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xdone dump_on out cut_a vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xarm cut_a prev_b cut_b vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xlive cut_b live_b vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xlive cut_b live_b cut_c vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xflushing cut_c flushing vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xdone_n dump_on out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 Xarm_n dump_on prev_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 Xlive_n dump_on live_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xflushing_n dump_on flushing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* run enable
+* The run path is cut once the cell has switched and through a flush. Without the flush term,
+* the cells' inputs and outputs fall at different times as the ramps are pulled up, every starver
+* runs for a moment, and vbn is left about 1.8 mV high until the first cells re-arm.
+Xfl_p flushing flush_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xfl_n flushing flush_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xrun_ok_p1 run_ok out run_ok_mid vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrun_ok_p2 run_ok_mid flushing vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xrun_ok_n1 run_ok out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Xrun_ok_n2 run_ok flushing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * cascode mirror
 * A copy of the ramp cascode whose drain falls as the ramp falls and rises as this cell
