@@ -465,3 +465,35 @@ paths depends on where the edge stopped. At ``ss_cold`` the band is lost after i
 line of the same delay did no worse on the hold (-76 to +69 ps), so the skew's averaging is not
 shown. The same deck run through ``signoff sim`` (which sets ngspice's ``hsa`` compatibility mode)
 gave an 8 ns copy 70 ps longer than on a header without it, which is not understood yet.
+
+Armed and steered accumulator ramp cell, second attempt
+-------------------------------------------------------
+
+The second attempt started from the charge that each event puts on the accumulator leg's lines, on
+a five-cell line at ``tt`` with ideal ``vbn`` and ``vcn``. A cell's speed moves 1.4 % for each mV
+of ``vbn`` and 0.016 % for each mV of ``vcn``, and on 5 pF one fC is 0.2 mV. The first cell put 40
+to 60 fC on ``vcn`` at every write and 311 fC at a flush of five cells, because cascodes fell into
+triode: the ramp cascode as its ramp bottomed, and the dump cascode when its drain was cut. Four
+failures were mended:
+
+- The dumps are now cut under their cascodes, whose drains stay on the line supply, a third switch
+  cuts each starver as its cell switches, and a cascode copy driven from the cell's complementary
+  output empties as the ramp cascode fills. ``vcn`` now takes at most about 30 fC an event.
+- The last two starvers stopped at full and left -23 fC on ``vbn`` until the flush. Two line-end
+  dumps keep two starvers running after the last cell until cells 1 and 2 re-arm.
+- During a flush the cells' inputs and outputs fell at different times, so every starver ran for a
+  moment, which put an 8 mV spike on ``vbn`` and left it 1.8 mV high. The run paths and the dumps
+  are now cut while flushing. The read drift over the 16-cell bench fell from -1066 ps to -86 ps.
+- The enable gates fall about 0.18 ns slower than they rise, so every extra enable pulse added
+  about 180 ps. This was the unexplained +143 ps fixed part on ideal bias. The enable now passes a
+  second ``or3`` inverted. It was balanced at ``tt`` only.
+
+On the 16-cell bench at ``tt`` (``signoff sim`` of ``acc_block``, schematic, reltol 1e-4, 200 ps
+step, bench bias of kit devices) the full scale is 139.3 ns, 22 of 24 stops lie between +41 and
++80 ps and the other two at +12 and -67 ps, so the spread is 147 ps and the fixed part +56 ps. Still
+missed is the park: stopping two starvers moves about 12 fC of channel charge each onto ``vbn``,
+4.7 mV on 5 pF, so the speed changes by about 6.6 % for microseconds after a park or a re-arm.
+Before the flush fix ``acc_hold`` gave a droop of -1846 ps and a write after a parked hold of +438
+ps, and ``acc_convergence`` 192 ps between reltol 1e-3 with ``xtrtol`` 7 and 1e-4. Neither bench was
+rerun on the last netlist, and no corner other than ``tt`` was run. Re-arming microseconds ahead of
+a resume, or a charge of the starver's own geometry switched against ``park``, is the next step.

@@ -91,10 +91,13 @@ of kit devices fed by the ideal 0.5 uA reference, the others on `bias_cascode_tr
 | Skewed line, first pass of an 8 ns band | 10 ps | +47 ps | not measured | not measured | `mult_block` |
 | Skewed line, band hold over four stops | 15 ps | 15 to 106 ps | not measured | not measured | `mult_block` |
 
-The ring and the tree's wake at `tt` meet their budgets. The accumulator cell misses mainly because
-every ramp swing drags the shared cascode gate line, whose recovery takes microseconds, and its
-figures also move by 215 ps between reltol 1e-3 with `xtrtol` 7 and 1e-4 (`acc_convergence`). On
-ideal `vbn` and `vcn` six stops at `tt` gave a 14.6 ps spread (a scratch deck). `doc/failures.rst`
+The ring and the tree's wake at `tt` meet their budgets. The accumulator's `tt` figures come from
+the cell as committed (its second attempt), and the corner figures from the first attempt, which
+was not rerun. The first attempt's ramp cascodes fell into triode and dragged the shared cascode
+gate line; the second keeps the bias charge of a write, a read and a flush near zero, so its reads
+drift about 12 times less, but parking two starvers still throws `vbn` by about 4.7 mV, and its
+figures move by 192 ps between reltol 1e-3 with `xtrtol` 7 and 1e-4 (`acc_convergence`, before
+the flush fix). `doc/failures.rst`
 has each block's failures and `signoff/pending` their rows.
 
 How the benches run
