@@ -81,11 +81,11 @@ of kit devices fed by the ideal 0.5 uA reference, the others on `bias_cascode_tr
 | `gated_ring_cascode` period (`ring_period` row) | 8 ns, -20 to +35 % | 7.74 ns | 7.55 ns | 8.50 ns | `ring_cascode_block` |
 | `bias_cascode_tree` wake, every leg within 0.1 % | 1000 ns | 847 ns | not settled by 8.2 us (3.85 % off) | not settled by 8.2 us (0.128 % off) | `bias_block` |
 | `bias_cascode_tree` static current with the reference | 2 uA | 1.81 uA | 1.80 uA | 2.79 uA | `bias_block` |
-| `accumulator_ramp_line` full scale, 16 cells | 128 ns, -20 to +35 % | 132.4 ns | 126.3 ns | 147.5 ns | `acc_block` |
-| Accumulator hold spread over 24 stops | 10 ps | 661 ps | 681 ps | 813 ps | `acc_block` |
-| Accumulator hold, fixed part | 20 ps | -208 ps | -52 ps | -692 ps | `acc_block` |
-| Accumulator droop, 10 us parked | 15 ps | -569 ps | +8306 ps | +3303 ps | `acc_hold` |
-| Accumulator write 30 ns after a 10 us parked hold | 10 ps | +310 ps | -9668 ps | +5429 ps | `acc_hold` |
+| `accumulator_ramp_line` full scale, 16 cells | 128 ns, -20 to +35 % | 139.3 ns | 126.3 ns (first attempt) | 147.5 ns (first attempt) | `acc_block` |
+| Accumulator hold spread over 24 stops | 10 ps | 147 ps | 681 ps (first attempt) | 813 ps (first attempt) | `acc_block` |
+| Accumulator hold, fixed part | 20 ps | +56 ps | -52 ps (first attempt) | -692 ps (first attempt) | `acc_block` |
+| Accumulator droop, 10 us parked | 15 ps | -1846 ps (before the flush fix) | +8306 ps (first attempt) | +3303 ps (first attempt) | `acc_hold` |
+| Accumulator write 30 ns after a 10 us parked hold | 10 ps | +438 ps (before the flush fix) | -9668 ps (first attempt) | +5429 ps (first attempt) | `acc_hold` |
 | `multiplicand_skewed_line` full scale, 44 cells | 17.5 ns at `tt`, 14 ns at the fastest | 19.3 ns | not measured | 14.6 ns | `mult_block` |
 | Skewed line, each lap after the first | 10 ps | 1.5 ps (8 ns) | band lost | 9.2 ps (2 ns) | `mult_block` |
 | Skewed line, first pass of an 8 ns band | 10 ps | +47 ps | not measured | not measured | `mult_block` |
