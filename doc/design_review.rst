@@ -255,13 +255,13 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Cells armed before their input, so a start only steers a running current, with the restoring
        stage gated by E.
-     - ``acc_block``, 24 stops across one cell with the trip point and the next cell's start. Missed:
-       661 to 813 ps of spread on the bench bias, 14.6 ps on an ideal bias (``doc/failures.rst``)
+     - ``acc_block``, 24 stops across one cell with the trip point and the next cell's start. Missed: 147 ps of spread at ``tt`` on the bench bias
+       (second attempt; the first gave 661 to 813 ps at the three corners)
    * - 37
      - A fixed offset on every hold adds up over the holds between copies.
      - serious
      - The fixed part is budgeted at 20 ps and printed apart from the spread.
-     - ``acc_block`` prints ``hold_fixed_ps`` (pending, -52 to -692 ps)
+     - ``acc_block`` prints ``hold_fixed_ps`` (pending, +56 ps at ``tt``)
    * - 38
      - Polarity, ungated finish devices, restoring stages without gain at ``ss_cold`` and skewed
        cascode lines in the multiplicand line.
@@ -299,8 +299,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
    * - 43
      - Bias kick-back along a line.
      - serious
-     - 5 pF on every line of the multiplicand and accumulator legs of the cascode tree. Not enough:
-       every accumulator ramp swing drags ``vcn`` by about 16 fC, and the drift reaches nanoseconds.
+     - 5 pF on every line of the multiplicand and accumulator legs of the cascode tree. The accumulator cells keep the bias charge of a write, a
+       read and a flush near zero, but a park still throws ``vbn`` by about 4.7 mV.
      - ``acc_block`` (pending), and a kick deck of the tree at ``tt`` (3.6 mV peak for 16 starver
        steps, not committed)
    * - 44
