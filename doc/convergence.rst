@@ -240,3 +240,11 @@ The ``conditioner_distortion`` row reads ``conditioner_block``, which runs at th
 1e-4 with a 5 ps maximum step. On the deck of a ``signoff sim`` run at ``ff_hot`` (schematic), the
 corner with the largest figure, reltol 5e-5 with a 2.5 ps step moved the distortion from -1.895 ps
 to -1.945 ps, so the row's setting is converged.
+
+Cascoded ring
+-------------
+
+The ``ring_period`` row reads ``ring_cascode_block`` at the header's reltol 1e-4 with a 20 ps
+maximum step. On the decks of ``signoff sim`` runs (schematic), reltol 5e-5 with a 10 ps step moved
+the period by 2.5, 4.8 and 4.1 ps and the first edge by 2.1, 0.5 and 0.2 ps at ``tt``, ``ss_cold``
+and ``ff_hot``, so the row's setting is converged.
