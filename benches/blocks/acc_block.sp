@@ -1,5 +1,6 @@
 acc_block: full scale and hold error of one accumulator ramp register
 .include $ROOT/spice/accumulator_ramp_register.spice
+.include $ROOT/benches/accumulator_bias.spice
 
 * Each cycle is a flush, a write of 40 ns of enable and a read. After the empty read come
 * two warm-up cycles, so the bias lines settle into the pattern of the cycles, a reference
@@ -11,16 +12,8 @@ acc_block: full scale and hold error of one accumulator ramp register
 vsupply vdd 0 {vdd}
 vl vddl 0 {vdd}
 
-* bias stand-in
-* The reference into one unit diode, a unit pfet mirror, and a replica stack whose long
-* bottom device sets the cascode source about 120 mV above the starver's saturation.
-iref vdd vbn 0.5u
-Xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-Xbias_pm vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-Xbias_p vbp vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-Xbias_cm vcn vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-Xbias_ct vcn vcn vcn_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-Xbias_cb vcn_source vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* bias, the host's reference into kit devices
+Xbias vdd vddl vbn vcn vbp accumulator_bias
 
 * controls
 * The first flush is high from the start, so the operating point is a flushed line.
