@@ -5,7 +5,7 @@ VENV   = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim venv lint test sequencer-bench mac convergence signoff clean
+.PHONY: all cosim venv lint test sequencer-bench mac mac-buffered convergence signoff clean
 
 all: cosim
 
@@ -39,6 +39,11 @@ sequencer-bench:
 mac: cosim venv
 	signoff sim signoff/sahmac.toml mac_one --corner tt --at multiplicand_ns=8 --at code=4 \
 		--at wait_ns=5 --at vdd=1.8 --samples 0
+
+# the same MAC from kit buf_2 drivers with 100 ps edges, t2 20 ns after t1
+mac-buffered: cosim venv
+	signoff sim signoff/sahmac.toml mac_one --corner tt --at multiplicand_ns=8 --at code=4 \
+		--at wait_ns=20 --at vdd=1.8 --at buffered_host=1 --samples 0
 
 # solver study of that MAC, one run a setting (doc/convergence.rst)
 MAC_RUN = build/signoff/sahmac.sim.mac_one/spec/mac_one/tt_code_4.0_multiplicand_ns_8.0_vdd_1.8_wait_ns_5.0

@@ -233,6 +233,49 @@ block figures must agree within 10 ps at reltol 1e-3 and 1e-4.
 
 The study is rerun with ``make convergence``, which writes its runs to ``build/convergence``.
 
+Multiplicand written as data
+----------------------------
+
+After the multiplicand register was changed to take ``t1`` as data into a running line, with the
+kit cells taken from their layout extraction, the halving check was repeated on the deck of a
+``signoff sim`` run of ``mac_one`` at 8 ns by code 4, ``tt`` (schematic analog blocks). The runs
+were made with ``python3 -m sahmac.convergence``, two or three at a time beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol of the op
+     - Maximum step
+     - ``out`` (ns)
+     - CPU (s)
+   * - 1e-4
+     - 5 ns
+     - 32.558
+     - 349
+   * - 1e-4
+     - 2.5 ns
+     - 32.524
+     - 336
+   * - 5e-5
+     - 5 ns
+     - 32.606
+     - 394
+   * - 5e-5
+     - 2.5 ns
+     - 32.603
+     - 403
+   * - 2.5e-5
+     - 1.25 ns
+     - 32.696
+     - 480
+
+Halving the tolerance and the step moves ``out`` by 45 ps, and halving them again by 92 ps, so
+this figure is not converged to 10 ps. The tolerance decides, not the step. Between 1e-4 and
+2.5e-5 the error moves from +1.74 % to +2.17 %, so the ``function_typical`` verdict holds with
+about 0.9 ns to spare, but the figure at the benches' setting is about 0.14 ns short. The cause is
+the one found above: the head of the 8 ns band is held close to a cell's output edge, where the
+resume depends steeply on the stop position.
+
 Edge conditioner
 ----------------
 

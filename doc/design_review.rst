@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification and the plan. A second reading of the plan added two cases (R1 and R2), and the review
 after the first transistor cut added cases 19 to 34, and the review after the third landing added
-cases 35 to 51. The table keeps each
+cases 35 to 51. Case 52 is a fault found later in the main function. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it in this project today. "Not built
 yet" names the part that will bring the test. Rows, benches and configurations are those of
 ``signoff/sahmac.toml``.
@@ -28,8 +28,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
    * - 2
      - The lap request outlasts the lap, so 8 ns by code 1 gives a second copy.
      - serious
-     - Edge-set trigger flop cleared by the head. Laps are self-timed by the register output, and
-       ``lap_req`` depends on the head count, which settles a band width before the tail leaves.
+     - Laps are self-timed by the register output, and ``lap_req``, which holds the enable
+       between laps, depends on the head count, which settles a band width before the tail leaves.
      - ``two_mac`` pair 2 at every corner. ``sequencer_bench`` (project row) checks the lap
        requests and copy widths of every op. ``logic_bench`` not built yet (model).
    * - 3
@@ -348,3 +348,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Devices counted from the netlists: 37 MOS an accumulator cell and 33 a multiplicand cell.
      - Device count and CPU in the README, ``op_cpu_budget``
+   * - 52
+     - With the kit cells' layout capacitance, 8 ns by code 4 at ``tt`` misses 5 % (5.56 %).
+     - serious
+     - ``t1`` enters a running line through the lap's data select, laps run back to back, 28 cells.
+     - ``function_typical`` with the kit cells extracted, ``make mac-buffered``

@@ -497,3 +497,40 @@ Before the flush fix ``acc_hold`` gave a droop of -1846 ps and a write after a p
 ps, and ``acc_convergence`` 192 ps between reltol 1e-3 with ``xtrtol`` 7 and 1e-4. Neither bench was
 rerun on the last netlist, and no corner other than ``tt`` was run. Re-arming microseconds ahead of
 a resume, or a charge of the starver's own geometry switched against ``park``, is the next step.
+
+Multiplicand write moved by the kit cells' capacitance
+------------------------------------------------------
+
+With every kit cell of the macro and its host taken from its layout extraction, one MAC of 8 ns by
+code 4 at ``tt`` gave 30.22 ns, 5.56 % (``mac_one``), against 30.64 ns on the cells' plain netlists.
+Hand reruns of the ``mac_one`` deck with the register's nodes saved showed the four copies at 6.68
+to 6.95 ns (7.09 to 7.15 ns on the plain netlists), so the 4.24 % had been the remainder of copies
+about 11 % short and accumulator writes about 7 % long. The band lost most of its width at the
+write. The enable was gated by ``t1`` with the data already high, so the first cell started the head
+from rest and took 1.53 ns from the enable to its output, against 0.77 ns for a cell in a running
+line. With the extracted cells the enable also fell 80 ps later, which left the head of the held
+band just past a cell's output edge, and the band lost another 0.45 ns at the resume.
+
+The register now keeps its line running while it is open for a write, so ``t1`` enters as data
+through the same select and first cell as every lap. The enable is ``write_open``, the output,
+``lap_req`` and the flush through one ``or4``, and the trigger flop is gone. ``lap_req`` rises
+0.24 ns after the output falls, before the ``or4`` output can fall, so the laps now run back to back.
+At ``ff_hot`` and 1.62 V the first version lost the gap behind a 12 ns band in its third lap and
+gave 135.9 % (``crossing_gap``), because the line's full scale there was 13.6 ns against the 14 ns
+it needs. Without the 0.75 ns that the old write lost, the head went deeper. The line now has 28
+cells instead of 24.
+
+On the extracted cells the copies are now 7.93 to 8.12 ns and 8 ns by code 4 gives 32.558 ns,
++1.75 % at ``tt`` (``mac_one``, schematic analog blocks). The buffered host, with kit ``buf_2``
+drivers, 100 ps edges and ``t2`` 20 ns after ``t1``, gives 31.431 ns, -2.23 % against 4 x 8.037 ns.
+12 ns by code 4 at ``ff_hot`` and 1.62 V gives +0.33 %, and 8 ns by code 4 at ``ss_cold`` +20.4 %.
+
+What remains is the first-cut cell's steep dependence on where an edge stops. The two hosts leave
+the head of the 8 ns band on either side of a cell's output edge, which moves every copy by about
+0.3 ns. The tail is held 0.9 ns after the data falls, 0.16 ns past the first cell's output edge. On
+the plain netlists that delay was 0.69 ns, before the edge, and every copy gained 0.75 ns (+10.2 %).
+Two ways to give the tail more margin were tried and dropped. An ``or4_2``, whose enable falls about
+0.15 ns later, gave -2.18 % at ``tt``. Matched kit delays on ``t1`` and ``write_open`` ahead of the
+select held the tail early in the first cell's ramp, 0.12 ns after the data fell at ``tt`` and
+0.04 ns at ``ff_hot``. That cell then resumed as if started from rest: +4.84 % at ``tt``, +0.55 %
+from the buffered host, +6.37 % for 12 ns at ``ff_hot`` and -16.5 % at ``ss_cold``.

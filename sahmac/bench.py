@@ -11,6 +11,9 @@ from sahmac.measure import MeasureError, bin_centre, crossings, read_wrdata, rin
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE = 200e-12
+# host variants by SIGNOFF_BUFFERED_HOST: 500 ohm sources with 200 ps edges, or kit buf_2
+# drivers whose inputs get 100 ps edges
+HOSTS = {0: ("host", EDGE), 1: ("host_buffered", 100e-12)}
 CLOCK_PERIOD = 20e-9
 # tanh(35 sin(wt)) rises from 10 to 90 % in 200 ps at 50 MHz
 CLOCK_SHARPNESS = 35
@@ -31,15 +34,15 @@ def expand(relative):
     return text.replace("$ROOT", str(ROOT))
 
 
-def pwl(levels, vdd):
-    """PWL source text for a list of (time, level) steps, each with a 200 ps edge centred on its time."""
+def pwl(levels, vdd, edge=EDGE):
+    """PWL source text for a list of (time, level) steps, each with an edge centred on its time."""
     points = [(0.0, 0.0)]
     level = 0.0
     for time, new in sorted(levels):
         if new == level:
             continue
-        points.append((time - EDGE / 2, level * vdd))
-        points.append((time + EDGE / 2, new * vdd))
+        points.append((time - edge / 2, level * vdd))
+        points.append((time + edge / 2, new * vdd))
         level = new
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
@@ -119,6 +122,7 @@ class Macro:
         self.folder = Path(folder)
         self.name = name
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.host, self.edge = HOSTS[int(float(os.environ.get("SIGNOFF_BUFFERED_HOST", "0")))]
         self.steps = {pin: [] for pin in PINS}
         self.steps["rst"] = [(20e-9, 1.0)]
         self.calibration = [CALIBRATION_T2]
@@ -141,12 +145,12 @@ class Macro:
                 shift = 0.0 if calibrating else PARK
                 steps = pulse_levels([(start + shift, width) for start, width in self.calibration]) + steps
             if pin in self.after_busy:
-                lines.append(f"v{pin} {pin}_a 0 {pwl(steps, self.vdd)}")
+                lines.append(f"v{pin} {pin}_a 0 {pwl(steps, self.vdd, self.edge)}")
                 lines.append(f"b{pin} {pin}_s {pin}_a v = {self.reaction(pin)}")
                 for name, value in self.reaction_times(pin):
                     lines.append(f"v{name} {name} 0 dc {value:.6g}")
             else:
-                lines.append(f"v{pin} {pin}_s 0 {pwl(steps, self.vdd)}")
+                lines.append(f"v{pin} {pin}_s 0 {pwl(steps, self.vdd, self.edge)}")
         return lines
 
     def deck(self, stop, tmax, measure_supply=False, stop_when=None):
@@ -166,7 +170,7 @@ class Macro:
         lines += [
             "xdut vdd 0 iref pd rst_n clk t1 t2 clear out busy code2 code1 code0 overflow sahmac",
             "xhost vhost clk_s rst_s pd_s clear_s t1_s t2_s clk rst_n pd clear t1 t2 out busy"
-            " code2 code1 code0 overflow host",
+            f" code2 code1 code0 overflow {self.host}",
         ]
         saved = [f"v({node})" for node in self.saved]
         if measure_supply:
@@ -222,8 +226,8 @@ class Macro:
         return times
 
     def reaction(self, pin):
-        """Source expression of pulses placed after the host timer starts, with 200 ps edges."""
-        edge = EDGE * 1e9
+        """Source expression of pulses placed after the host timer starts, with the host's edges."""
+        edge = self.edge * 1e9
         terms = []
         for name, _ in self.reaction_times(pin):
             sign = "+" if name.endswith("_on") else "-"

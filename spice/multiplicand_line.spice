@@ -1,4 +1,4 @@
-* multiplicand_line: 24 gated delay cells on vddl, starved from vbn and vbp
+* multiplicand_line: 28 gated delay cells on vddl, starved from vbn and vbp
 
 .subckt multiplicand_cell a a_b y m en en_b vddl vss vbn vbp
 * pull-down
@@ -59,7 +59,11 @@ xc20 x19 m19 x20 m20 en en_b vddl vss vbn vbp multiplicand_cell
 xc21 x20 m20 x21 m21 en en_b vddl vss vbn vbp multiplicand_cell
 xc22 x21 m21 x22 m22 en en_b vddl vss vbn vbp multiplicand_cell
 xc23 x22 m22 x23 m23 en en_b vddl vss vbn vbp multiplicand_cell
-xc24 x23 m23 q m24 en en_b vddl vss vbn vbp multiplicand_cell
+xc24 x23 m23 x24 m24 en en_b vddl vss vbn vbp multiplicand_cell
+xc25 x24 m24 x25 m25 en en_b vddl vss vbn vbp multiplicand_cell
+xc26 x25 m25 x26 m26 en en_b vddl vss vbn vbp multiplicand_cell
+xc27 x26 m26 x27 m27 en en_b vddl vss vbn vbp multiplicand_cell
+xc28 x27 m27 q m28 en en_b vddl vss vbn vbp multiplicand_cell
 
 * bias decoupling
 * Every switching cell kicks vbn through its starver's gate-drain capacitance. Without this

@@ -1,9 +1,13 @@
-* Multiplicand register: line, data select, enable gates, trigger flop and output buffer
+* Multiplicand register: line, data select, enable gates and output buffer
 
 .subckt multiplicand_register t1 write_open lap lap_req flush out vdd vddl vss vbn vbp
 
 * enable logic
-Xenable write_open t1 out trig flush vss vss vdd vdd e_logic sky130_fd_sc_hd__a2111o_1
+* The line runs whenever the register is open for a write, so t1 enters as data through the
+* same select and first cell as every lap, and its head does not start a cell from rest.
+* lap_req rises a few hundred picoseconds after out falls, before the OR gate's output can fall,
+* so the laps run back to back without a stop.
+Xenable write_open out lap_req flush vss vss vdd vdd e_logic sky130_fd_sc_hd__or4_1
 
 * enable driver
 * en_b goes through an always-on transmission gate so that it
@@ -18,12 +22,7 @@ Xd3n en_b e1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 
 Xd3p en_b e1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * data select
-Xdata lap out write_open vss vss vdd vdd d sky130_fd_sc_hd__a21o_1
-
-* trigger flop, set by lap_req and cleared by the head at the far end
-Xlapn lap vss vss vdd vdd lap_n sky130_fd_sc_hd__inv_1
-Xclear out lap_n vss vss vdd vdd trig_reset_b sky130_fd_sc_hd__nor2_1
-Xtrig lap_req vdd trig_reset_b vss vss vdd vdd trig sky130_fd_sc_hd__dfrtp_1
+Xdata lap out write_open t1 vss vss vdd vdd d sky130_fd_sc_hd__a22o_1
 
 Xline d en en_b far vddl vss vbn vbp multiplicand_line
 

@@ -8,7 +8,7 @@ module sahmac_sequencer_tb;
     localparam real OUT_DELAY       = 0.1;    // kit buffers out of it
     localparam real RING_FIRST_EDGE = 0.66;
     localparam real RING_PERIOD     = 5.82;
-    localparam real MULT_FULL_SCALE = 17.5;
+    localparam real MULT_FULL_SCALE = 21.5;
     localparam real ACC_FULL_SCALE  = 128.0;
     localparam real STEP            = 0.05;
     localparam real TOLERANCE       = 0.2;
@@ -266,7 +266,7 @@ module sahmac_sequencer_tb;
     always @(posedge x_wr_m)
         if (recording) begin
             x_at_laps = acc_x.line.stored_time();
-            m_at_laps = mult.line.stored_time();
+            m_at_laps = mult.line.band_time();
         end
 
     always @(posedge out)
@@ -424,7 +424,7 @@ module sahmac_sequencer_tb;
     endtask
 
     task check_empty(input string what, input bit check_x);
-        if (mult.line.stored_time() != 0.0)
+        if (mult.line.band_time() != 0.0)
             fail($sformatf("%s: multiplicand not empty", what));
         if (check_x && acc_x.line.stored_time() != 0.0)
             fail($sformatf("%s: X not empty", what));

@@ -66,6 +66,25 @@ module time_line #(
         stored_time = broken ? -1.0 : ones * STEP;
     endfunction
 
+    // Width of a single band of ones anywhere in the line, 0 for an empty line, or -1 when the
+    // line holds anything else.
+    function real band_time();
+        int  ones, first;
+        bit  broken;
+        ones   = 0;
+        first  = -1;
+        broken = 1'b0;
+        for (int i = 0; i < CELLS; i++)
+            if (cells[i] !== 1'b0) begin
+                if (first < 0)
+                    first = i;
+                else if (i != first + ones)
+                    broken = 1'b1;
+                ones++;
+            end
+        band_time = broken ? -1.0 : ones * STEP;
+    endfunction
+
 endmodule
 
 // gated ring
@@ -99,7 +118,7 @@ endmodule
 // Multiplicand register, gate for gate as in multiplicand_register.spice. The enable is slower
 // than the data select, as D is taken after the E driver in the block.
 module multiplicand_standin #(
-    parameter real FULL_SCALE   = 17.5,
+    parameter real FULL_SCALE   = 21.5,
     parameter real STEP         = 0.02,
     parameter real GATE_DELAY   = 0.1,
     parameter real ENABLE_DELAY = 0.13
@@ -113,21 +132,10 @@ module multiplicand_standin #(
     output logic out
 );
 
-    logic enable, data, far, trig, trig_reset;
+    logic enable, data, far;
 
-    assign #(ENABLE_DELAY) enable = (write_open && t1) || out || trig || flush;
-    assign #(GATE_DELAY)   data   = (lap && out) || write_open;
-
-    // trigger flop
-    assign trig_reset = out || !lap;
-
-    initial trig = 1'b0;
-
-    always @(posedge lap_req or posedge trig_reset)
-        if (trig_reset)
-            trig <= 1'b0;
-        else
-            trig <= 1'b1;
+    assign #(ENABLE_DELAY) enable = write_open || out || lap_req || flush;
+    assign #(GATE_DELAY)   data   = (lap && out) || (write_open && t1);
 
     time_line #(.CELLS(int'(FULL_SCALE / STEP)), .STEP(STEP), .SEED(11)) line (
         .d(data), .e(enable), .scramble(scramble), .far(far)

@@ -32,7 +32,9 @@ the logic and the analog blocks.
 Results
 -------
 
-Every figure below comes from the schematic (no block is drawn yet). Figures marked CI come from
+Every figure below comes from the schematic of the analog blocks (no block is drawn yet), with
+every kit cell of the macro and of the bench host taken from its layout extraction (capacitance
+only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures marked CI come from
 `signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 8bc2a1e (the macro's
 figures are the same as at ccc6bbb, since its circuit has not changed); the others
 from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
@@ -41,7 +43,7 @@ not built yet.
 
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
-| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 4.24 % (30.64 ns against 32 ns) | CI, `mac_one` |
+| `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 1.75 % (32.56 ns against 32 ns); 2.17 % at reltol 2.5e-5 (`doc/convergence.rst`); -2.23 % from kit `buf_2` drivers with `t2` 20 ns after `t1` (31.43 ns against 4 x 8.037 ns, `make mac-buffered`) | CI, `mac_one` |
 | `function_corners`: 8 ns by code 4 | at most 8 % | 20.6 % at `ss_cold`, 11.6 % at `ff_hot` | CI, `mac_one` |
 | `single_mac`: 2 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 3.2 to 20.7 % for 4 to 12 ns (worst 8 ns by code 1); 2 ns gives no `out` pulse | CI, `mac_one` |
 | `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 18.6 % | CI, `mac_one` |
@@ -54,16 +56,16 @@ not built yet.
 | `modes` (project row), nine cases at `tt` | no failed check | 5 of 9 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
 | `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | no `out` pulse | CI, `mac_one` |
 | `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | CI, `sequencer_bench` |
-| `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 4.62 %, met | CI, `mac_one` |
+| `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 0.33 %, met | CI, `mac_one` |
 | Ring period, from the calibration transient | 8 ns (budget) | 5.82 ns `tt`, 10.64 ns `ss_cold`, 5.67 ns `ff_hot` | CI, `mac_one` |
-| Multiplicand full scale | at least 13 ns | 11.8 ns at `ff_hot` | `mult_block`, first cut at the default tolerance |
+| Multiplicand lap period (28 cells and the loop) | at least 14 ns at the fastest crossing (budget) | 21.87 ns `tt`, 16.27 ns `ff_hot` at 1.62 V | hand reruns of `mac_one` decks with the register's nodes saved |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
 | `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.48 ps `tt`, 0.98 ps `ss_cold`, -1.90 ps `ff_hot`, met | CI, `conditioner_block` |
 | `ring_period` (project row), the cascoded ring of "Rebuilt blocks" | 6.4 to 10.8 ns | 7.74 ns `tt`, 7.55 ns `ss_cold`, 8.50 ns `ff_hot`, met | CI, `ring_cascode_block` |
 
-The macro holds 1006 MOS devices of its own and 53 kit cells at the logic boundary, which add
-274 more (counted from the `tt` netlist of `mac_one`).
+The macro holds 1062 MOS devices of its own and 50 kit cells at the logic boundary, which add
+240 more as extracted (counted from the `tt` netlist of `mac_one`).
 
 Rebuilt blocks
 --------------
