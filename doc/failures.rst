@@ -534,3 +534,11 @@ Two ways to give the tail more margin were tried and dropped. An ``or4_2``, whos
 select held the tail early in the first cell's ramp, 0.12 ns after the data fell at ``tt`` and
 0.04 ns at ``ff_hot``. That cell then resumed as if started from rest: +4.84 % at ``tt``, +0.55 %
 from the buffered host, +6.37 % for 12 ns at ``ff_hot`` and -16.5 % at ``ss_cold``.
+
+The CI run at 3d06f27 shows the other side of the change. A 4 ns band now leaves the line
+accurately (26 ps short at code 1, from a hand rerun), but the accumulator's write and transfers
+add 0.41 ns to it, which the old copies, a quarter short, had hidden. So 4 ns gives 9.7 to 19.4 %
+in ``single_mac``, and three ``modes`` cases that passed before (a bin edge, a missing ``t2`` and a
+repeated ``t1``, all at 4 ns) now miss. 8 ns by code 4 at ``ff_hot`` went from 11.6 % to 5.79 %,
+and 2 ns by code 1 at ``ff_hot`` now gives an ``out`` pulse (11.8 % in ``long_wait``, 28.6 % in
+``two_mac`` pair 1).

@@ -35,8 +35,7 @@ Results
 Every figure below comes from the schematic of the analog blocks (no block is drawn yet), with
 every kit cell of the macro and of the bench host taken from its layout extraction (capacitance
 only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 8bc2a1e (the macro's
-figures are the same as at ccc6bbb, since its circuit has not changed); the others
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 3d06f27; the others
 from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
 of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
@@ -44,24 +43,24 @@ not built yet.
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
 | `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 1.75 % (32.56 ns against 32 ns); 2.17 % at reltol 2.5e-5 (`doc/convergence.rst`); -2.23 % from kit `buf_2` drivers with `t2` 20 ns after `t1` (31.43 ns against 4 x 8.037 ns, `make mac-buffered`) | CI, `mac_one` |
-| `function_corners`: 8 ns by code 4 | at most 8 % | 20.6 % at `ss_cold`, 11.6 % at `ff_hot` | CI, `mac_one` |
-| `single_mac`: 2 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 3.2 to 20.7 % for 4 to 12 ns (worst 8 ns by code 1); 2 ns gives no `out` pulse | CI, `mac_one` |
-| `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 18.6 % | CI, `mac_one` |
-| `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 11.3 % `tt`, 13.0 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1 gives no `out` pulse | CI, `mac_pair` |
-| `cycle_time` | at most 2 us | pair 2: 930 ns `tt`, 1175 ns `ss_cold`; no figure for pair 1, nor for pair 2 at `ff_hot` | CI, `mac_pair` |
-| Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.33 uW: 28.5 pJ an op and 1.93 uA idle | CI, `mac_power` at `tt` |
-| Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1316 nA | CI, `standby` |
+| `function_corners`: 8 ns by code 4 | at most 8 % | 1.75 % `tt`, 20.4 % `ss_cold`, 5.79 % `ff_hot` | CI, `mac_one` |
+| `single_mac`: 2 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 8 and 12 ns: 0.1 to 7.6 % (worst 8 ns by code 1); 4 ns: 9.7 to 19.4 %; 2 ns gives no `out` pulse | CI, `mac_one` |
+| `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 20.2 % | CI, `mac_one` |
+| `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 0.98 % `tt`, 13.6 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1: 28.6 % `ff_hot`, no `out` pulse at `tt` and `ss_cold` | CI, `mac_pair` |
+| `cycle_time` | at most 2 us | pair 2: 930 ns `tt`, 1215 ns `ss_cold`; pair 1: 870 ns `ff_hot`; no figure where `out` is missing | CI, `mac_pair` |
+| Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.49 uW: 30.0 pJ an op and 1.94 uA idle | CI, `mac_power` at `tt` |
+| Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1461 nA | CI, `standby` |
 | `wake` | at most 1000 ns | not settled within the bench's 2 us at any corner | CI, `bias_wake` |
-| `hold_droop` (project row), 10 us | within 15 ps | 316 ps `tt`, 365 ps `ss_cold`, 508 ps `ff_hot` | CI, `hold_droop` |
-| `modes` (project row), nine cases at `tt` | no failed check | 5 of 9 cases fail: clear on a non-empty sum (4.25 ns against 4 ns, and `overflow`), code 0 (4.24 ns against 4 ns), a code above 4 (14.3 ns against 16 ns), `t2` 500 ns after `t1` (7.0 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
-| `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | no `out` pulse | CI, `mac_one` |
+| `hold_droop` (project row), 10 us | within 15 ps | 320 ps `tt`, 366 ps `ss_cold`, 510 ps `ff_hot` | CI, `hold_droop` |
+| `modes` (project row), nine cases at `tt` | no failed check | 8 of 9 cases fail: clear on a non-empty sum (4.60 ns against 4 ns, and `overflow`), code 0 (counted as code 1), a code above 4 (19.1 ns against 16 ns), `t2` on a bin edge (13.6 ns against 12 ns), a missing `t2` and a repeated `t1` (4.39 and 4.38 ns against 4 ns), `t2` 500 ns after `t1` (9.31 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
+| `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | 11.8 % (2.24 ns) | CI, `mac_one` |
 | `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | CI, `sequencer_bench` |
 | `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 0.33 %, met | CI, `mac_one` |
-| Ring period, from the calibration transient | 8 ns (budget) | 5.82 ns `tt`, 10.64 ns `ss_cold`, 5.67 ns `ff_hot` | CI, `mac_one` |
+| Ring period, from the calibration transient | 8 ns (budget) | 6.03 ns `tt`, 10.68 ns `ss_cold`, 5.92 ns `ff_hot` | CI, `mac_one` |
 | Multiplicand lap period (28 cells and the loop) | at least 14 ns at the fastest crossing (budget) | 21.87 ns `tt`, 16.27 ns `ff_hot` at 1.62 V | hand reruns of `mac_one` decks with the register's nodes saved |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
-| `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.48 ps `tt`, 0.98 ps `ss_cold`, -1.90 ps `ff_hot`, met | CI, `conditioner_block` |
+| `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.53 ps `tt`, 0.39 ps `ss_cold`, -1.67 ps `ff_hot`, met | CI, `conditioner_block` |
 | `ring_period` (project row), the cascoded ring of "Rebuilt blocks" | 6.4 to 10.8 ns | 7.74 ns `tt`, 7.55 ns `ss_cold`, 8.50 ns `ff_hot`, met | CI, `ring_cascode_block` |
 
 The macro holds 1062 MOS devices of its own and 50 kit cells at the logic boundary, which add
@@ -136,7 +135,9 @@ machine. On this eight-core machine, with eight runs at a time and one thread ea
 1ef4ad0 took 109 minutes, 96 of them in the spec check and 12 in the planted faults' reruns, and at
 ccc6bbb 113 minutes (104 and 9), sharing the cores with two block-level runs for most of that time.
 At 8bc2a1e, with the conditioner fault aimed at its own bench, it took 83 minutes: 82.6 for the spec
-check and 7 seconds for the faults, sharing one core with a block-level run throughout.
+check and 7 seconds for the faults, sharing one core with a block-level run throughout. At 3d06f27 it took 47
+minutes, 46.7 of them in the spec check, with no other run on the machine. Where the time was saved
+was not measured.
 
 The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
@@ -187,6 +188,9 @@ This runs the tests of the measurement code:
 ```
 make test
 ```
+
+`make mac-buffered` runs the same MAC with the host's 500 ohm sources replaced by kit `buf_2`
+drivers fed with 100 ps edges, and `t2` 20 ns after `t1` (the bench parameter `buffered_host=1`).
 
 `make convergence` reruns the solver study of that MAC at other tolerances and steps, and
 `make sequencer-bench` runs the sequencer's Icarus testbench, whose stand-ins of the blocks are
