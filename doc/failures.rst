@@ -508,8 +508,8 @@ to 6.95 ns (7.09 to 7.15 ns on the plain netlists), so the 4.24 % had been the r
 about 11 % short and accumulator writes about 7 % long. The band lost most of its width at the
 write. The enable was gated by ``t1`` with the data already high, so the first cell started the head
 from rest and took 1.53 ns from the enable to its output, against 0.77 ns for a cell in a running
-line. With the extracted cells the enable also fell 80 ps later, which left the head of the held
-band just past a cell's output edge, and the band lost another 0.45 ns at the resume.
+line. With the extracted cells the enable also fell 80 ps later, which moved the point where the
+head of the held band stopped, and the band lost another 0.45 ns at the resume.
 
 The register now keeps its line running while it is open for a write, so ``t1`` enters as data
 through the same select and first cell as every lap. The enable is ``write_open``, the output,
