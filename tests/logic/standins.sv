@@ -50,22 +50,6 @@ module time_line #(
         end
     end
 
-    // Stored time of a single edge that entered at the start of the line, or -1 when the line
-    // holds anything else.
-    function real stored_time();
-        int  ones;
-        bit  broken;
-        ones   = 0;
-        broken = 1'b0;
-        for (int i = 0; i < CELLS; i++)
-            if (cells[i] !== 1'b0) begin
-                if (i != ones)
-                    broken = 1'b1;
-                ones++;
-            end
-        stored_time = broken ? -1.0 : ones * STEP;
-    endfunction
-
     // Width of a single band of ones anywhere in the line, 0 for an empty line, or -1 when the
     // line holds anything else.
     function real band_time();
@@ -83,6 +67,14 @@ module time_line #(
                 ones++;
             end
         band_time = broken ? -1.0 : ones * STEP;
+    endfunction
+
+    // Stored time of a single edge that entered at the start of the line, or -1 when the line
+    // holds anything else.
+    function real stored_time();
+        real width;
+        width = band_time();
+        stored_time = (width > 0.0 && cells[0] === 1'b0) ? -1.0 : width;
     endfunction
 
 endmodule
