@@ -35,7 +35,8 @@ Results
 Every figure below comes from the schematic of the analog blocks (no block is drawn yet), with
 every kit cell of the macro and of the bench host taken from its layout extraction (capacitance
 only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 3d06f27; the others
+`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 3d06f27, and the run at
+5078820 gave the same figures; the others
 from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
 of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
 not built yet.
@@ -136,8 +137,8 @@ machine. On this eight-core machine, with eight runs at a time and one thread ea
 ccc6bbb 113 minutes (104 and 9), sharing the cores with two block-level runs for most of that time.
 At 8bc2a1e, with the conditioner fault aimed at its own bench, it took 83 minutes: 82.6 for the spec
 check and 7 seconds for the faults, sharing one core with a block-level run throughout. At 3d06f27 it took 47
-minutes, 46.7 of them in the spec check, with no other run on the machine. Where the time was saved
-was not measured.
+minutes, 46.7 of them in the spec check, and at 5078820, the last run, 38 minutes, 37.9 of them in
+the spec check, each with no other run on the machine. Where the time was saved was not measured.
 
 The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
