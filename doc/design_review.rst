@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification and the plan. A second reading of the plan added two cases (R1 and R2), and the review
 after the first transistor cut added cases 19 to 34, and the review after the third landing added
-cases 35 to 51. Case 52 is a fault found later in the main function. The table keeps each
+cases 35 to 51. Case 52 is a fault found later in the main function, and case 53 one in the
+sequencer's reset. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it in this project today. "Not built
 yet" names the part that will bring the test. Rows, benches and configurations are those of
 ``signoff/sahmac.toml``.
@@ -353,3 +354,9 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - ``t1`` enters a running line through the lap's data select, laps run back to back, 28 cells.
      - ``function_typical`` with the kit cells extracted, ``make mac-buffered``
+   * - 53
+     - With ``rst_n`` low from time zero, the reject flops never reset, so ``busy`` is unknown after
+       reset in Icarus.
+     - serious
+     - Not made yet: hold the reject flops reset while ``rst_n`` is low.
+     - ``logic_reset`` (pending)

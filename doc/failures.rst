@@ -542,3 +542,33 @@ in ``single_mac``, and three ``modes`` cases that passed before (a bin edge, a m
 repeated ``t1``, all at 4 ns) now miss. 8 ns by code 4 at ``ff_hot`` went from 11.6 % to 5.79 %,
 and 2 ns by code 1 at ``ff_hot`` now gives an ``out`` pulse (11.8 % in ``long_wait``, 28.6 % in
 ``two_mac`` pair 1).
+
+Reject flops that reset only on a falling ``rst_n``
+---------------------------------------------------
+
+``t1_reject`` and ``t2_reject`` in ``rtl/sahmac_sequencer.sv`` are clocked by the pulses' falling
+edges and reset asynchronously on a falling edge of ``rst_n``. With ``rst_n`` low from time zero no
+such edge comes, so in Icarus both stay unknown and ``busy`` is unknown after reset is released (a
+hand run of the sequencer alone, not committed). Not fixed yet: the flops must be held reset while
+``rst_n`` is low, and ``logic_reset`` in ``signoff/pending`` brings the test.
+
+Line supply floating in standby from power-up
+---------------------------------------------
+
+The ``standby`` deck starts at the DC operating point with ``pd`` high and gives 1461 nA at
+``ff_hot`` (CI at 3d06f27). When the supply ramps up from zero with ``pd`` held high, the header
+never drives ``vddl``, which floats, and the kit cells on ``vdd`` that read the lines' far ends and
+the ring output conduct, so standby is far higher: 15.0 uA with ``vddl`` at 0.76 V, from that deck
+at ``ff_hot`` run by hand with the supply, host and ``pd`` ramped from zero over 1 us (schematic
+analog blocks, kit cells extracted). Not fixed yet: the lines need a
+defined level while powered down. The README and ``signoff/pending`` (``standby``) say which history
+the figure holds for.
+
+``busy`` falls before the bias settles after power-up
+-----------------------------------------------------
+
+After power-up ``busy`` falls when the reset flush ends, 16 clocks after ``rst_n`` rises, while the
+bias tree is still settling, so an op started then runs on an unsettled bias. After ``pd`` falls the
+sequencer waits 50 clocks of wake, which the first-cut tree does not settle within either
+(``wake``). Not fixed yet: the README tells the host to wait for the bias before the first op, as
+after ``pd`` falls.

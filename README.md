@@ -29,6 +29,28 @@ file. The sequencer is one SystemVerilog module, `rtl/sahmac_sequencer.sv`, whic
 ngspice through d_cosim and Verilator. Kit `sky130_fd_sc_hd` cells stand at every boundary between
 the logic and the analog blocks.
 
+Pins and operation
+------------------
+
+| Pin | What it carries |
+|---|---|
+| `vdd`, `vss` | Supply, 1.62 to 1.98 V, and ground |
+| `iref` | The reference: 0.5 uA into the pin from a source on `vdd` (the benches use a pfet mirror, `benches/iref_source.spice`). Every starved delay scales with it |
+| `clk` | The sequencer's clock, 50 MHz. Its counts are written for that rate: 50 clocks (1 us) of wake, flushes of 16 and 6 clocks, a window of 106 clocks for the second pulse and a watchdog of 40 clocks |
+| `rst_n` | Reset, active low. After it rises the sequencer flushes every line for 16 clocks |
+| `pd` | Power-down, active high. It switches off the bias tree and the line supply `vddl` |
+| `t1`, `t2` | The multiplicand pulse, 2 to 12 ns, and the multiplier pulse. An op takes one of each, and the second must end within the window after the first |
+| `clear` | Read when both pulses have arrived: high starts the op from an empty sum and clears `overflow` |
+| `out` | The running sum, as one pulse after every op |
+| `busy` | High from the end of an op's first pulse until its flushes end, through the reset flush, and from power-down until the wake and flush after `pd` falls have ended |
+| `code2`, `code1`, `code0` | The multiplier code of the last op, 0 to 4 |
+| `overflow` | Sticky: raised when an op goes wrong, such as a ring count above 4, a missing or repeated pulse or a sum past the accumulator's full scale, and reset by `rst_n` or a `clear` op |
+
+`busy` does not cover the bias settling after power-up. It falls when the reset flush ends, 16
+clocks after `rst_n` rises, before the bias tree has settled, so an op started then runs on an
+unsettled bias. The first op must wait for the bias as after `pd` falls, for the settling time of
+the `wake` row (see Results), which the 50 clocks of wake do not cover on the present tree either.
+
 Results
 -------
 
@@ -50,14 +72,14 @@ not built yet.
 | `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 0.98 % `tt`, 13.6 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1: 28.6 % `ff_hot`, no `out` pulse at `tt` and `ss_cold` | CI, `mac_pair` |
 | `cycle_time` | at most 2 us | pair 2: 930 ns `tt`, 1215 ns `ss_cold`; pair 1: 870 ns `ff_hot`; no figure where `out` is missing | CI, `mac_pair` |
 | Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.49 uW: 30.0 pJ an op and 1.94 uA idle | CI, `mac_power` at `tt` |
-| Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1461 nA | CI, `standby` |
+| Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1461 nA, from a run that starts at the DC operating point with `pd` high. With `pd` high from power-up, `vddl` is never driven and floats (0.76 V), the kit cells on `vdd` that read the lines' far ends and the ring output conduct, and standby fails by far more: 15.0 uA | CI, the `standby` deck's `analog_current_na` (`signoff` prints the stretch row as not measured, since the deck leaves out the sequencer); from power-up: that deck by hand, with the supply, host and `pd` ramped from zero over 1 us |
 | `wake` | at most 1000 ns | not settled within the bench's 2 us at any corner | CI, `bias_wake` |
 | `hold_droop` (project row), 10 us | within 15 ps | 320 ps `tt`, 366 ps `ss_cold`, 510 ps `ff_hot` | CI, `hold_droop` |
 | `modes` (project row), nine cases at `tt` | no failed check | 8 of 9 cases fail: clear on a non-empty sum (4.60 ns against 4 ns, and `overflow`), code 0 (counted as code 1), a code above 4 (19.1 ns against 16 ns), `t2` on a bin edge (13.6 ns against 12 ns), a missing `t2` and a repeated `t1` (4.39 and 4.38 ns against 4 ns), `t2` 500 ns after `t1` (9.31 ns against 8 ns), and the op right after wake (no ring edge). Case 9, `clear` with code 0 on an empty sum, gives no `out` pulse, as it must | CI, `mac_modes` |
 | `long_wait` (project row), 2 ns by code 1, `t2` 2 us after `t1`, `ff_hot` | at most 8 % | 11.8 % (2.24 ns) | CI, `mac_one` |
 | `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | CI, `sequencer_bench` |
 | `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 0.33 %, met | CI, `mac_one` |
-| Ring period, from the calibration transient | 8 ns (budget) | 6.03 ns `tt`, 10.68 ns `ss_cold`, 5.92 ns `ff_hot` | CI, `mac_one` |
+| Ring period | 8 ns (budget) | settled: 5.81 ns `tt`, 10.79 ns `ss_cold`, 3.56 ns `ff_hot`; from a `t2` pulse 390 ns after a `mac_one` run starts, while the bias still settles: 6.03, 10.68 and 5.92 ns | settled: `ring_block` from the operating point (`doc/crossing_runs.rst`, before the kit cells were taken from extraction); the others: CI, `mac_one`'s calibration transient |
 | Multiplicand lap period (28 cells and the loop) | at least 14 ns at the fastest crossing (budget) | 21.87 ns `tt`, 16.27 ns `ff_hot` at 1.62 V | hand reruns of `mac_one` decks with the register's nodes saved |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
@@ -210,7 +232,7 @@ Layout
 
 | Path | Contents |
 |---|---|
-| `spice/` | The blocks and the top level, `sahmac.spice` |
+| `spice/` | The blocks and the top level, `sahmac.spice`. Its includes and its d_cosim library are named through `$ROOT`, which ngspice reads from the environment and stops without, so set `ROOT` to the project's root to run it by hand (`signoff` writes the root in for its runs) |
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `benches/` | Decks and command benches, with `blocks/` for the block benches |
 | `sahmac/` | Measurement code (edge times, pulse widths, errors), the deck writer of the command benches and the convergence study |
