@@ -560,9 +560,8 @@ The ``standby`` deck starts at the DC operating point with ``pd`` high and gives
 never drives ``vddl``, which floats, and the kit cells on ``vdd`` that read the lines' far ends and
 the ring output conduct, so standby is far higher: 15.0 uA with ``vddl`` at 0.76 V, from that deck
 at ``ff_hot`` run by hand with the supply, host and ``pd`` ramped from zero over 1 us (schematic
-analog blocks, kit cells extracted). Not fixed yet: the lines need a
-defined level while powered down. The README and ``signoff/pending`` (``standby``) say which history
-the figure holds for.
+analog blocks, kit cells extracted). Not fixed yet: the lines need a defined level while powered
+down. The README and ``signoff/pending`` (``standby``) say which history the figure holds for.
 
 ``busy`` falls before the bias settles after power-up
 -----------------------------------------------------
@@ -570,5 +569,6 @@ the figure holds for.
 After power-up ``busy`` falls when the reset flush ends, 16 clocks after ``rst_n`` rises, while the
 bias tree is still settling, so an op started then runs on an unsettled bias. After ``pd`` falls the
 sequencer waits 50 clocks of wake, which the first-cut tree does not settle within either
-(``wake``). Not fixed yet: the README tells the host to wait for the bias before the first op, as
-after ``pd`` falls.
+(``wake``). Not fixed yet: the sequencer should also wake after reset. Until then the README tells
+the host to wait for the bias before the first op, as after ``pd`` falls, and ``power_up_wait``
+stands in ``signoff/pending``.

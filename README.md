@@ -54,14 +54,15 @@ the `wake` row (see Results), which the 50 clocks of wake do not cover on the pr
 Results
 -------
 
-Every figure below comes from the schematic of the analog blocks (no block is drawn yet), with
-every kit cell of the macro and of the bench host taken from its layout extraction (capacitance
-only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures marked CI come from
-`signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit 3d06f27, and the run at
-5078820 gave the same figures; the others
-from `signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the converged setting
-of `doc/convergence.rst`. `signoff/pending` lists every row that is not met and every part that is
-not built yet.
+Every figure below, unless its row says otherwise, comes from the schematic of the analog blocks (no
+block is drawn yet), with every kit cell of the macro and of the bench host taken from its layout
+extraction (capacitance only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures
+marked CI come from `signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit
+3d06f27, and the runs at 5078820 and 2abf3d0 gave the same figures; the others from `signoff sim` of
+the named bench. Every macro bench runs at reltol 1e-4, the setting that `doc/convergence.rst`
+chose; at 8 ns by code 4 halving it and the step still moves `out` by 45 ps, so that figure is not
+converged to 10 ps (`mac_one_convergence` in `signoff/pending`). `signoff/pending` lists every row
+that is not met and every part that is not built yet.
 
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
@@ -139,10 +140,10 @@ because only the op's figures are timing figures.
 CPU time
 --------
 
-One `mac_one` run (8 ns by code 4, `tt`) alone on one thread takes 725 CPU-seconds: 70 s to set up
-the netlist and 660 s for its two transients, which make 62,600 Newton iterations over 15,100 time
-points (10,600 accepted). Loading the devices takes 497 s of that, 7.9 ms an iteration, and
-factoring the matrix 72 s (`.option acct`, run by hand on the deck of a `signoff sim` run). The
+At c1e43aa, one `mac_one` run (8 ns by code 4, `tt`) alone on one thread took 725 CPU-seconds: 70 s
+to set up the netlist and 660 s for its two transients, which make 62,600 Newton iterations over
+15,100 time points (10,600 accepted). Loading the devices took 497 s of that, 7.9 ms an iteration,
+and factoring the matrix 72 s (`.option acct`, run by hand on the deck of a `signoff sim` run). The
 setup is this long because ngspice expands every kit transistor with its own copy of the 48 binned
 models of its subcircuit, about 1 MB an instance, and the setup grows faster than the number of
 instances (1 s for 100 and 6 s for 400 in a deck of transistors alone). With ngspice's default of
@@ -150,19 +151,17 @@ one thread a core the same run took 972 CPU-seconds for 604 s of wall time, so t
 `num_threads=1`, which leaves every figure as it was (the same iterations and the same `out` to the
 femtosecond).
 
-Scaled by the time points of the CI run at 56696c5 (70 s of setup a run and 62 ms an accepted time
-point), the benches take about 630 CPU-minutes: 365 for the 32 `mac_one` runs, 117 for the six
-`mac_pair` runs, 113 for the eight `mac_modes` cases, 15 for `mac_power` and 12 for the planted
-fault's rerun. That is 3.5 times the plan's 180 CPU-minutes, and about five hours on a two-core
-machine. On this eight-core machine, with eight runs at a time and one thread each, `.ci/run` at
-1ef4ad0 took 109 minutes, 96 of them in the spec check and 12 in the planted faults' reruns, and at
-ccc6bbb 113 minutes (104 and 9), sharing the cores with two block-level runs for most of that time.
-At 8bc2a1e, with the conditioner fault aimed at its own bench, it took 83 minutes: 82.6 for the spec
-check and 7 seconds for the faults, sharing one core with a block-level run throughout. At 3d06f27 it took 47
-minutes, 46.7 of them in the spec check, and at 5078820, the last run, 38 minutes, 37.9 of them in
-the spec check, each with no other run on the machine. Where the time was saved was not measured.
+On the present circuit that run takes about 350 CPU-seconds (349 s at reltol 1e-4 in
+`doc/convergence.rst`, "Multiplicand written as data"). In the CI run at 2abf3d0 the runs of the
+spec check took about 290 CPU-minutes, summed from the first and last file times of each run's
+folder, since every run is on one thread and eight ran at a time on eight cores: 163 for the 32
+`mac_one` runs, 53 for the six `mac_pair` runs, 62 for the nine `mac_modes` runs, 8 for `mac_power`
+and about 3 for the other benches. That is 1.6 times the plan's 180 CPU-minutes, and about two and a
+half hours on a two-core machine, more than the two hours CI may take there. On this eight-core
+machine `.ci/run` took 39 minutes, 38.7 of them in the spec check and 4 seconds in the planted
+faults' reruns, with no other run on the machine.
 
-The budget of 3 CPU-minutes an op cannot be met by this circuit at the converged tolerance. The
+The budget of 3 CPU-minutes an op cannot be met by this circuit at reltol 1e-4. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
 accepted time points at trtol 1, which ngspice forces on a circuit with XSPICE devices, so the
 clock alone costs about 160 CPU-seconds an op. The multiplicand laps take 4,700 more points at
@@ -170,7 +169,7 @@ code 4, about 25 a cell edge. Solver settings cannot close the gap:
 
 | Setting of the op | `out` (ns) | CPU (s) |
 |---|---|---|
-| reltol 1e-4, trtol 1 (the converged setting) | 30.639 | 725 |
+| reltol 1e-4, trtol 1 (the benches' setting) | 30.639 | 725 |
 | reltol 1e-4, `set xtrtol=7` | 29.211 | 437 |
 | reltol 3e-5, `set xtrtol=7` | 30.628 | 612 |
 | reltol 1e-4, `.option bypass=1` | no `out` pulse | 423 |
