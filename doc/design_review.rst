@@ -360,3 +360,8 @@ yet" names the part that will bring the test. Rows, benches and configurations a
      - serious
      - Not made yet: hold the reject flops reset while ``rst_n`` is low.
      - ``logic_reset`` (pending)
+   * - 54
+     - At ``ff_hot`` the 12.38 ns lap is under the 14 ns budget; no 12 ns band fits.
+     - serious
+     - Not made yet: a lap of at least 14 ns at ``ff_hot``.
+     - ``two_mac`` pair 2, ``function_corners`` at ``ff_hot`` (pending)

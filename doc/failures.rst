@@ -572,3 +572,26 @@ sequencer waits 50 clocks of wake, which the first-cut tree does not settle with
 (``wake``). Not fixed yet: the sequencer should also wake after reset. Until then the README tells
 the host to wait for the bias before the first op, as after ``pd`` falls, and ``power_up_wait``
 stands in ``signoff/pending``.
+
+No 12 ns band fits the line at ``ff_hot``
+-----------------------------------------
+
+The README gave the multiplicand lap period as 16.27 ns at ff, 1.62 V, 85 C and called that the
+fastest crossing, so the 14 ns budget looked met, although ``doc/crossing_runs.rst`` already showed
+``ff_hot`` at 1.98 V to be faster. Hand runs at ``ff_hot`` (schematic analog blocks, kit cells
+extracted, not committed) give a lap of 12.38 ns for an 8 ns band with its laps back to back
+(16.31 ns at ff, 1.62 V, 85 C), and 12.35 ns from ``t1c`` to ``m_out`` for the 28 cells on their
+settled bias tree. In the macro deck, with the supply ramped up from zero and the host's kit
+``buf_2`` drivers, the head of a 12 ns band reaches ``m_out`` 12.14 ns after ``t1`` rises, while the
+band is still being written, so 12 ns by code 4 as the first op 5 us after power-up, and 12 ns by
+code 2 with ``clear`` 7 us after, give no ``out`` pulse and raise ``overflow``.
+
+The ``ff_hot`` figures of ``function_corners`` (5.79 %) and ``two_mac`` come from ops 400 ns after
+the operating point, while the bias still settles and the delay cells run slower (the calibration
+ring at 5.92 ns, against 3.56 ns settled in ``ring_block``). 8 ns by code 4 as the first op after
+power-up gives +9.28 % 8 us after power-up, with every leg settled (35.06 ns against 4 x 8.021 ns;
+copies of 8.09 to 8.19 ns and about 2.5 ns from the accumulator's write), and +9.71 % 3 us after;
+with ``clear`` 5 us after power-up it gives +7.57 %. So ``function_corners`` fails at ``ff_hot`` as
+well as at ``ss_cold``. Not fixed yet: the line needs a lap of at least 14 ns at ``ff_hot``, and the
+macro benches start their ops before the bias settles (``power_up_wait``). The README and
+``signoff/pending`` now give the ``ff_hot`` figures with the history they hold for.

@@ -67,10 +67,10 @@ that is not met and every part that is not built yet.
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
 | `function_typical`: one MAC, 8 ns by code 4, `tt` | at most 5 % | 1.75 % (32.56 ns against 32 ns); 2.17 % at reltol 2.5e-5 (`doc/convergence.rst`); -2.23 % from kit `buf_2` drivers with `t2` 20 ns after `t1` (31.43 ns against 4 x 8.037 ns, `make mac-buffered`) | CI, `mac_one` |
-| `function_corners`: 8 ns by code 4 | at most 8 % | 1.75 % `tt`, 20.4 % `ss_cold`, 5.79 % `ff_hot` | CI, `mac_one` |
+| `function_corners`: 8 ns by code 4 | at most 8 % | 1.75 % `tt`, 20.4 % `ss_cold`, 5.79 % `ff_hot`. The `ff_hot` figure comes from an op 400 ns after the operating point, while the bias still settles. The first op after power-up fails at `ff_hot`: +9.28 % (35.06 ns against 4 x 8.021 ns) 8 us after power-up, with every leg of the bias settled, and +9.71 % 3 us after; an op with `clear` 5 us after power-up gives +7.57 %. So the row fails at `ff_hot` as well as at `ss_cold` | CI, `mac_one`; after power-up: hand runs (not committed) of the macro deck at `ff_hot` from a supply ramped up from zero, with the host's kit `buf_2` drivers and `t2` at its bin centre 20 ns after `t1` falls |
 | `single_mac`: 2 to 12 ns by codes 1 to 4, `tt` | at most 5 % | 8 and 12 ns: 0.1 to 7.6 % (worst 8 ns by code 1); 4 ns: 9.7 to 19.4 %; 2 ns gives no `out` pulse | CI, `mac_one` |
 | `mismatch`: 8 ns by code 4, 12 samples | sigma at most 2 % | 20.2 % | CI, `mac_one` |
-| `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 0.98 % `tt`, 13.6 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1: 28.6 % `ff_hot`, no `out` pulse at `tt` and `ss_cold` | CI, `mac_pair` |
+| `two_mac`: pairs 1 and 2 | at most 8 % | pair 2: 0.98 % `tt`, 13.6 % `ss_cold`, no second `out` pulse at `ff_hot`; pair 1: 28.6 % `ff_hot`, no `out` pulse at `tt` and `ss_cold`. The `ff_hot` figures come from a first op 400 ns after the operating point, while the bias still settles. On a settled bias every 12 ns op fails at `ff_hot` (see the lap period row), so pair 2 (12 ns by code 4) fails there from its first op; pair 1 has not been run on a settled bias | CI, `mac_pair`; after power-up: the hand runs of the lap period row |
 | `cycle_time` | at most 2 us | pair 2: 930 ns `tt`, 1215 ns `ss_cold`; pair 1: 870 ns `ff_hot`; no figure where `out` is missing | CI, `mac_pair` |
 | Analog power at 100 kOp/s (`power` needs the sequencer too) | at most 20 uW | 6.49 uW: 30.0 pJ an op and 1.94 uA idle | CI, `mac_power` at `tt` |
 | Standby, analog part, `ff_hot` (stretch) | at most 200 nA | 1461 nA, from a run that starts at the DC operating point with `pd` high. With `pd` high from power-up, `vddl` is never driven and floats (0.76 V), the kit cells on `vdd` that read the lines' far ends and the ring output conduct, and standby fails by far more: 15.0 uA | CI, the `standby` deck's `analog_current_na` (`signoff` prints the stretch row as not measured, since the deck leaves out the sequencer); from power-up: that deck by hand, with the supply, host and `pd` ramped from zero over 1 us |
@@ -81,7 +81,7 @@ that is not met and every part that is not built yet.
 | `sequencer_bench` (project row), the sequencer alone on Icarus around stand-ins of the blocks, nine cases | no failed case | 0 failed | CI, `sequencer_bench` |
 | `crossing_gap` (project row), 12 ns by code 4, ff, 1.62 V, 85 C | at most 8 % | 0.33 %, met | CI, `mac_one` |
 | Ring period | 8 ns (budget) | settled: 5.81 ns `tt`, 10.79 ns `ss_cold`, 3.56 ns `ff_hot`; from a `t2` pulse 390 ns after a `mac_one` run starts, while the bias still settles: 6.03, 10.68 and 5.92 ns | settled: `ring_block` from the operating point (`doc/crossing_runs.rst`, before the kit cells were taken from extraction); the others: CI, `mac_one`'s calibration transient |
-| Multiplicand lap period (28 cells and the loop) | at least 14 ns at the fastest crossing (budget) | 21.87 ns `tt`, 16.27 ns `ff_hot` at 1.62 V | hand reruns of `mac_one` decks with the register's nodes saved |
+| Multiplicand lap period (28 cells and the loop) | at least 14 ns at the fastest crossing (budget) | 21.87 ns `tt`; 12.38 ns at `ff_hot` (1.98 V), the fastest corner, below the budget; 16.31 ns at ff, 1.62 V, 85 C, a supply crossing slower than `ff_hot`. At `ff_hot` the 28 cells alone take 12.35 ns from `t1c` to `m_out`, and no 12 ns band fits the line: its head reaches `m_out` 12.14 ns after `t1` rises, while the band is still being written, so every 12 ns op there fails, with no `out` pulse and `overflow` raised (12 ns by code 4 as the first op 5 us after power-up, 12 ns by code 2 with `clear` 7 us after) | `tt`: hand reruns of `mac_one` decks with the register's nodes saved; the others: hand runs (not committed) of the line on its settled bias tree, of an 8 ns band with its laps back to back, and of the macro deck at `ff_hot` from a supply ramped up from zero, with the host's kit `buf_2` drivers, for the 12 ns ops |
 | Accumulator full scale | at least 100 ns | 133 ns at `ff_hot` | `acc_block`, first cut |
 | Accumulator write error | 20 ps a write (budget) | 0.45 to 1.5 ns at `ff_hot` | `acc_block`, first cut |
 | `conditioner_distortion` (project row), worst of a 2 ns and a 12 ns pulse | within 10 ps | 0.53 ps `tt`, 0.39 ps `ss_cold`, -1.67 ps `ff_hot`, met | CI, `conditioner_block` |
