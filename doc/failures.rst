@@ -593,5 +593,6 @@ power-up gives +9.28 % 8 us after power-up, with every leg settled (35.06 ns aga
 copies of 8.09 to 8.19 ns and about 2.5 ns from the accumulator's write), and +9.71 % 3 us after;
 with ``clear`` 5 us after power-up it gives +7.57 %. So ``function_corners`` fails at ``ff_hot`` as
 well as at ``ss_cold``. Not fixed yet: the line needs a lap of at least 14 ns at ``ff_hot``, and the
-macro benches start their ops before the bias settles (``power_up_wait``). The README and
-``signoff/pending`` now give the ``ff_hot`` figures with the history they hold for.
+macro benches start their ops 400 ns after the operating point, after ``busy`` falls but before the
+bias settles, which the sequencer allows (``power_up_wait``). The README and ``signoff/pending`` now
+give the ``ff_hot`` figures with the history they hold for.
