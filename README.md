@@ -58,11 +58,11 @@ Every figure below, unless its row says otherwise, comes from the schematic of t
 block is drawn yet), with every kit cell of the macro and of the bench host taken from its layout
 extraction (capacitance only), as `signoff` does for a cell listed with `parasitics = "c"`. Figures
 marked CI come from `signoff run signoff/sahmac.toml` in `.ci/run` on a clean clone at commit
-3d06f27, and the runs at 5078820 and 2abf3d0 gave the same figures; the others from `signoff sim` of
-the named bench. Every macro bench runs at reltol 1e-4, the setting that `doc/convergence.rst`
-chose; at 8 ns by code 4 halving it and the step still moves `out` by 45 ps, so that figure is not
-converged to 10 ps (`mac_one_convergence` in `signoff/pending`). `signoff/pending` lists every row
-that is not met and every part that is not built yet.
+3d06f27, and the runs at 5078820, 2abf3d0 and c9a87bb gave the same figures; the others from
+`signoff sim` of the named bench. Every macro bench runs at reltol 1e-4, the setting that
+`doc/convergence.rst` chose; at 8 ns by code 4 halving it and the step still moves `out` by 45 ps,
+so that figure is not converged to 10 ps (`mac_one_convergence` in `signoff/pending`).
+`signoff/pending` lists every row that is not met and every part that is not built yet.
 
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|
@@ -152,14 +152,14 @@ one thread a core the same run took 972 CPU-seconds for 604 s of wall time, so t
 femtosecond).
 
 On the present circuit that run takes about 350 CPU-seconds (349 s at reltol 1e-4 in
-`doc/convergence.rst`, "Multiplicand written as data"). In the CI run at 2abf3d0 the runs of the
-spec check took about 290 CPU-minutes, summed from the first and last file times of each run's
-folder, since every run is on one thread and eight ran at a time on eight cores: 163 for the 32
-`mac_one` runs, 53 for the six `mac_pair` runs, 62 for the nine `mac_modes` runs, 8 for `mac_power`
-and about 3 for the other benches. That is 1.6 times the plan's 180 CPU-minutes, and about two and a
-half hours on a two-core machine, more than the two hours CI may take there. On this eight-core
-machine `.ci/run` took 39 minutes, 38.7 of them in the spec check and 4 seconds in the planted
-faults' reruns, with no other run on the machine.
+`doc/convergence.rst`, "Multiplicand written as data"). In the CI run at c9a87bb the runs of the
+spec check took about 284 CPU-minutes, summed from the first and last file times of each run's
+folder, since every run is on one thread and eight ran at a time on eight cores: 162 for the 32
+`mac_one` runs, 59 for the six `mac_pair` runs, 55 for the nine `mac_modes` runs, 7 for `mac_power`
+and about 2 for the other benches. That is 1.6 times the plan's 180 CPU-minutes, and about 2.4
+hours on a two-core machine, more than the two hours CI may take there. On this eight-core machine
+`.ci/run` took about 38 minutes (it prints whole minutes rounded down, 37), 37.4 of them in the spec
+check and 3 seconds in the planted faults' reruns, with no other run on the machine.
 
 The budget of 3 CPU-minutes an op cannot be met by this circuit at reltol 1e-4. The
 setup alone takes 70 s. An op spends about 55 clock cycles, and every clock edge costs about 24
